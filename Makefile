@@ -1,0 +1,28 @@
+# aac_osc build and sign-off
+
+CONFIG := signoff/aac_osc.toml
+SKY130_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+.PHONY: all logic run test clean
+
+all: logic
+
+# Build the co-simulated logic
+logic: build/ready_qual.vvp
+
+build/ready_qual.vvp: rtl/ready_qual.sv rtl/ready_qual_cosim.sv
+	mkdir -p build
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s ready_qual_cosim -o $@ \
+	  -l $(SKY130_HD)/primitives.v -l $(SKY130_HD)/sky130_fd_sc_hd.v $^
+
+# Simulate the start-up at tt
+run: logic
+	signoff sim $(CONFIG) startup --corner tt
+
+# Run the project's own tests, then the whole sign-off
+test: logic
+	python3 -m pytest -q tests
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,27 @@
+* Amplitude loop error amplifier
+
+.subckt aac_amp INP INN OUT PARK IBIAS PD PDB VDD VSS
+
+* bias diode and tail
+XMB IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  $ W/L of 2 keeps VSG near 1 V at slow_cold for the bias sink's headroom
+XMT1 TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  $ one diode unit of two, 4 uA of tail sets the slew
+XMT2 TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  $ second diode unit of the tail
+
+* input pair
+XM1 MIRROR INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5.2 L=5 nf=1 AD=1.51 AS=1.51 PD=10.98 PS=10.98  $ W L of 26 um2 for 1 mV offset sigma, long L holds gm/Id near 7 for slew
+XM2 OUT INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5.2 L=5 nf=1 AD=1.51 AS=1.51 PD=10.98 PS=10.98  $ matched to XM1
+
+* mirror load
+XM3 MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  $ long L for load matching and output resistance
+XM4 OUT MIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  $ matched to XM3
+
+* compensation
+XCC OUT VSS sky130_fd_pr__cap_mim_m3_1 W=36 L=36  $ adds 2.6 pF to the 0.9 pF tail gate so gm over C_out is near 3.9e6 1/s
+
+* power-down switches
+XMS1 IBIAS PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58  $ pulls the bias gate to VDD, minimum size
+XMS2 MIRROR PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58  $ holds the load gates off so that nothing pulls OUT off PARK
+XMS3 OUT PD PARK VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58  $ park switch NMOS half, a few kohm at PARK near 0.85 V
+XMS4 OUT PDB PARK VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58  $ park switch PMOS half, twice the NMOS width for equal resistance
+
+.ends aac_amp

@@ -1,0 +1,15 @@
+* aac_core negative-gm pair and tail
+
+.subckt aac_core T1 T2 CT VTAIL PDB VDD VSS
+
+* cross-coupled pair
+XM1 T1 T2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=192 nf=24 ad=27.84 as=27.84 pd=247 ps=247 $ minimum L for VCM headroom, W for 0.97 V VSG at 0.33 mA at slow_cold
+XM2 T2 T1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=192 nf=24 ad=27.84 as=27.84 pd=247 ps=247 $ matches XM1
+
+* power-down switch
+XMS CT PDB TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=60 nf=6 ad=8.7 as=8.7 pd=70 ps=70 $ about 10 ohm, under 15 mV at full current
+
+* tail sources
+XMT TAIL VTAIL VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=120 nf=8 ad=17.4 as=17.4 pd=127 ps=127 $ 1.3 mA at 0.9 V gate at slow_cold, 120 times the ISET replica
+
+.ends aac_core
