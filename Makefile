@@ -17,7 +17,7 @@ build/ready_qual.vvp: rtl/ready_qual.sv rtl/ready_qual_cosim.sv
 
 # Simulate the start-up at tt
 run: logic
-	signoff sim $(CONFIG) startup --corner tt
+	signoff sim $(CONFIG) startup --corner tt --at tank_q=10
 
 # Run the project's own tests, then the whole sign-off
 test: logic

@@ -1,15 +1,7 @@
 * aac_osc start-up from power-down release
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../netlist/aac_core.spice
-.include ../netlist/aac_detect.spice
-.include ../netlist/aac_lpf.spice
-.include ../netlist/aac_amp.spice
-.include ../netlist/aac_cmp.spice
-.include ../netlist/aac_bias.spice
-.include ../netlist/ready_qual.spice
-.include ../netlist/aac_osc.spice
-.include tank.spice
+.include macro.spice
 .param vdd=1.8 tank_q=10
 
 * supplies and setting current

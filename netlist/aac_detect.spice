@@ -15,44 +15,44 @@ XF3 DREPL CT REPS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=4 ad=2.9 as=2.9 pd
 XF4 DREPL CT REPS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=4 ad=2.9 as=2.9 pd=24 ps=24 $ matches XF1
 
 * rectifier load, twelve units
-XRL1 RECT RL1 VSS sky130_fd_pr__res_high_po W=1 L=5 $ 2 kohm unit, shared with the string
-XRL2 RL1 RL2 VSS sky130_fd_pr__res_high_po W=1 L=5 $ unit
-XRL3 RL2 RL3 VSS sky130_fd_pr__res_high_po W=1 L=5 $ unit
-XRL4 RL3 RL4 VSS sky130_fd_pr__res_high_po W=1 L=5 $ unit
-XRL5 RL4 RL5 VSS sky130_fd_pr__res_high_po W=1 L=5 $ unit
-XRL6 RL5 RL6 VSS sky130_fd_pr__res_high_po W=1 L=5 $ unit
-XRL7 RL6 RL7 VSS sky130_fd_pr__res_high_po W=1 L=5 $ unit
-XRL8 RL7 RL8 VSS sky130_fd_pr__res_high_po W=1 L=5 $ unit
-XRL9 RL8 RL9 VSS sky130_fd_pr__res_high_po W=1 L=5 $ unit
-XRL10 RL9 RL10 VSS sky130_fd_pr__res_high_po W=1 L=5 $ unit
-XRL11 RL10 RL11 VSS sky130_fd_pr__res_high_po W=1 L=5 $ unit
-XRL12 RL11 VSS VSS sky130_fd_pr__res_high_po W=1 L=5 $ unit, 24 kohm in all
+XRL1 RECT RL1 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ 1.92 kohm unit, shared with the string, length sets I_SET R_SET for 0.8 V
+XRL2 RL1 RL2 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
+XRL3 RL2 RL3 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
+XRL4 RL3 RL4 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
+XRL5 RL4 RL5 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
+XRL6 RL5 RL6 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
+XRL7 RL6 RL7 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
+XRL8 RL7 RL8 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
+XRL9 RL8 RL9 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
+XRL10 RL9 RL10 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
+XRL11 RL10 RL11 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
+XRL12 RL11 VSS VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit, 23 kohm in all
 
 * replica load, twelve units
-XRR1 REPS RR1 VSS sky130_fd_pr__res_high_po W=1 L=5 $ matches the rectifier load
-XRR2 RR1 RR2 VSS sky130_fd_pr__res_high_po W=1 L=5 $ unit
-XRR3 RR2 RR3 VSS sky130_fd_pr__res_high_po W=1 L=5 $ unit
-XRR4 RR3 RR4 VSS sky130_fd_pr__res_high_po W=1 L=5 $ unit
-XRR5 RR4 RR5 VSS sky130_fd_pr__res_high_po W=1 L=5 $ unit
-XRR6 RR5 RR6 VSS sky130_fd_pr__res_high_po W=1 L=5 $ unit
-XRR7 RR6 RR7 VSS sky130_fd_pr__res_high_po W=1 L=5 $ unit
-XRR8 RR7 RR8 VSS sky130_fd_pr__res_high_po W=1 L=5 $ unit
-XRR9 RR8 RR9 VSS sky130_fd_pr__res_high_po W=1 L=5 $ unit
-XRR10 RR9 RR10 VSS sky130_fd_pr__res_high_po W=1 L=5 $ unit
-XRR11 RR10 RR11 VSS sky130_fd_pr__res_high_po W=1 L=5 $ unit
-XRR12 RR11 VSS VSS sky130_fd_pr__res_high_po W=1 L=5 $ unit
+XRR1 REPS RR1 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ matches the rectifier load
+XRR2 RR1 RR2 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
+XRR3 RR2 RR3 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
+XRR4 RR3 RR4 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
+XRR5 RR4 RR5 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
+XRR6 RR5 RR6 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
+XRR7 RR6 RR7 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
+XRR8 RR7 RR8 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
+XRR9 RR8 RR9 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
+XRR10 RR9 RR10 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
+XRR11 RR10 RR11 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
+XRR12 RR11 VSS VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
 
 * setting string, V90 one unit below VREF
-XRS1 VREF V90 VSS sky130_fd_pr__res_high_po W=1 L=5 $ unit
-XRS2 V90 RS2 VSS sky130_fd_pr__res_high_po W=1 L=5 $ unit
-XRS3 RS2 RS3 VSS sky130_fd_pr__res_high_po W=1 L=5 $ unit
-XRS4 RS3 RS4 VSS sky130_fd_pr__res_high_po W=1 L=5 $ unit
-XRS5 RS4 RS5 VSS sky130_fd_pr__res_high_po W=1 L=5 $ unit
-XRS6 RS5 RS6 VSS sky130_fd_pr__res_high_po W=1 L=5 $ unit
-XRS7 RS6 RS7 VSS sky130_fd_pr__res_high_po W=1 L=5 $ unit
-XRS8 RS7 RS8 VSS sky130_fd_pr__res_high_po W=1 L=5 $ unit
-XRS9 RS8 RS9 VSS sky130_fd_pr__res_high_po W=1 L=5 $ unit
-XRS10 RS9 REPS VSS sky130_fd_pr__res_high_po W=1 L=5 $ unit, 20 kohm in all
+XRS1 VREF V90 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
+XRS2 V90 RS2 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
+XRS3 RS2 RS3 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
+XRS4 RS3 RS4 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
+XRS5 RS4 RS5 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
+XRS6 RS5 RS6 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
+XRS7 RS6 RS7 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
+XRS8 RS7 RS8 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
+XRS9 RS8 RS9 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
+XRS10 RS9 REPS VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit, 19.2 kohm in all
 
 * setting current in at VREF, out at REPS
 XMSRC VREF ISRC VDD VDD sky130_fd_pr__pfet_01v8 L=3 W=30 nf=3 ad=4.35 as=4.35 pd=35 ps=35 $ copy of the bias diode, W L of 90 um2 for 0.5% sigma

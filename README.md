@@ -1,0 +1,98 @@
+# aac_osc
+
+aac_osc is a SKY130 hard macro that sustains an off-chip, centre-tapped LC tank at 260 MHz and holds its differential swing at 0.8 V peak with an automatic amplitude control loop. It is the IF local oscillator of a receiver chip. A PD input powers it down, and a READY flag rises a fixed number of clock cycles after the swing is established. Every device is a 1.8 V device of sky130_fd_pr, and the macro runs from 1.62 to 1.98 V and -40 to 85 C with no trim.
+
+```
+            VDD
+             |
+   T1 ---+--[aac_core: pfet_01v8 cross-coupled pair]--+--- T2      off-chip tank between T1, T2, CT
+         |                                            |
+         +--> [aac_detect: rectifier T1,T2 -> RECT] <--+
+                        replica at CT -> VREF, V90
+   CT ----[aac_core: PDB switch, nfet_01v8 tail, gate VTAIL]--- VSS
+   RECT -> [aac_lpf] -> VDET
+   VREF, VDET -> [aac_amp 5T OTA] -> VTAIL
+   VDET, V90  -> [aac_cmp with hysteresis] -> COMP -> [ready_qual, CLK, PD] -> READY
+   ISET, PD -> [aac_bias] -> PARK, amplifier and comparator bias, setting-current lines, PDB
+```
+
+## How it works
+
+The PMOS pair's current flows through the two tank halves and returns from the centre tap CT through a power-down switch and the NMOS tail, whose gate VTAIL is driven by the error amplifier. A full-wave rectifier of two source followers (gates at T1 and T2) gives RECT, whose average rises with the swing, and a two-pole filter turns it into VDET. A replica of the rectifier with both gates at CT gives REPS, the level that RECT would have at zero swing. The setting current I_SET, copied from the ISET pin, flows down a string of ten resistor units from VREF to REPS and is taken out again at REPS, so VREF sits I_SET R_SET above the zero-swing level and V90 one unit lower. The amplifier holds VDET at VREF. Because I_SET comes from a reference voltage across a resistor of the same kind on the host chip, the swing follows resistor ratios only.
+
+The comparator raises COMP once VDET passes V90. The ready qualifier synchronises COMP in two flops and raises READY after 32 cycles of the 50 MHz CLK, so READY follows COMP by 34 cycles (0.68 us). PD, or a synchronised low COMP, clears READY.
+
+In power-down every branch fed from VDD is off, the follower drains are opened so that RECT, REPS and VDET discharge, and VTAIL is parked at PARK, the gate voltage of a 1/60 replica of the tail carried by the ISET pin current. When PD falls, the tail conducts near half its Q = 10 current at once, the common-mode step starts the tank, and the amplifier moves VTAIL only by the remaining overdrive. The park level is low enough that a Q = 20 tank never passes the 1.98 V rating of the pair's gate oxide on the way up.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | ground | |
+| T1, T2 | analog | tank ends |
+| CT | analog | tank centre tap, tail current return |
+| ISET | analog input | setting current, 10 uA nominal, sunk into a diode that stays connected in power-down |
+| PD | digital input | power-down, active high, asynchronous |
+| CLK | digital input | 50 MHz qualifier clock, may run in power-down |
+| READY | digital output | swing established, low in power-down |
+
+The host must derive ISET from a band-gap voltage across a res_high_po resistor (1.2 V across 120 kohm in the testbenches) and keep it flowing in power-down, because PARK is held by it. The tank's floating capacitor must be chosen so that it, the board capacitance and the macro's pin capacitance make 3.1 pF (2.91 pF with 0.3 pF of board capacitance per pin).
+
+## Results
+
+Every figure below comes from the schematic netlists with estimated wire loads and junction areas, run by `signoff run signoff/aac_osc.toml` (the whole sign-off, as `make test` runs it) over tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low). None comes from an extracted layout yet, so the swing and ready rows, which the specification holds on the extracted layout, are met on the schematic only. The logic in these runs is the d_cosim view of rtl/ready_qual.sv.
+
+| Figure | Limit | Result | Worst at | Bench |
+|---|---|---|---|---|
+| Swing, Q = 10 | 0.70 to 0.90 V | 0.785 to 0.837 V | slow_cold, fast_hot | startup |
+| Swing at tt | 0.70 to 0.90 V | 0.809 V | tt | startup |
+| Swing deviation over Q = 6 and 20, tt | at most 5% (stretch 3%) | 1.28% | tt | qsweep |
+| Swing sigma over mean, 30 samples | at most 2% | 1.84% | tt | mismatch |
+| READY after release | at most 2 us | 0.78 to 0.88 us (1.04 to 1.08 us at Q = 6) | slow_cold | startup |
+| Swing error at READY | at most 5% | 0.05% | fast_hot | startup |
+| Overshoot after a 10% ISET step | at most 20% | 0.39% | slow_cold | step |
+| Overshoot after a 10% ISET step, Q = 20 | at most 20% (own row) | 14.4% | slow_cold | step |
+| Envelope ripple after the steps, Q = 20 | at most 2% | 0.06% | fast_hot | step |
+| Settled swing, Q = 6 | at least 0.70 V | 0.782 V | slow_cold | startup |
+| Frequency | 250 to 270 MHz | 256.5 to 261.0 MHz | fast_hot | startup |
+| Power-down current from VDD, clock running | at most 1 uA | 0.39 uA | fast_hot | pd |
+| Power-down current with the ISET pin counted | at most 1 uA (own row) | 11.6 uA, not met | fast_hot | pd |
+| Peak swing after release, Q = 20 | at most 1.98 V (own row) | 1.14 to 1.47 V | fast_hot | startup |
+| Active power, Q = 10 | at most 3.6 mW | 1.22 mW | tt | startup |
+
+The model, the logic's own bench and flow, and the phase-noise estimate are not built yet, so their rows stand open in signoff/pending, which also lists the ISET current in power-down and every part still to be built.
+
+## Using it
+
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog, Python 3 with numpy and pytest, and `signoff`, the sign-off command that judges every row of signoff/aac_osc.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list.
+
+| Command | What it does |
+|---|---|
+| `make run` | simulates the start-up at tt and prints swing, frequency, ready time and power |
+| `make test` | runs the project's own tests, then `signoff run signoff/aac_osc.toml` whole |
+| `signoff sim signoff/aac_osc.toml BENCH --corner tt,slow_cold,fast_hot` | runs one bench at the named corners |
+
+`make test` takes about 6 minutes on 8 cores. CPU time of one run of each bench, measured on this project's machine, is below. A whole sign-off runs 9 startup, 6 step, 30 mismatch, one qsweep and one pd run.
+
+| Bench | Simulated | CPU time of one run |
+|---|---|---|
+| startup | 3 us | 60 s |
+| step | 3 us | 59 s |
+| qsweep | 1.4 us, three analog cores | 86 s |
+| mismatch | 1.2 us | 23 s |
+| pd | 1.5 us | 11 s |
+
+Block benches that no row uses are amp_range and cmp_hyst (aac_amp and aac_cmp over their input range), detect_dc (core and detector at zero swing) and pd_pulse (power-down asserted while oscillating, then released). Run them with `signoff sim`.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| netlist/ | one hand-written SPICE subcircuit a block, aac_osc.spice wiring them with the wire loads, ready_qual.spice (the d_cosim view) |
+| rtl/ | ready_qual.sv and its co-simulation wrapper |
+| benches/ | ngspice testbenches and the reference tank and ISET source (tank.spice) |
+| measure/ | envelope, swing, ready-time and step measurements run after the benches |
+| tests/ | tests of the measurement code and of the logic |
+| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | the design review and the design failures met so far |
