@@ -3,7 +3,7 @@
 CONFIG := signoff/aac_osc.toml
 SKY130_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-.PHONY: all logic run test clean
+.PHONY: all logic run test plots clean
 
 all: logic
 
@@ -17,12 +17,17 @@ build/ready_qual.vvp: rtl/ready_qual.sv rtl/ready_qual_cosim.sv
 
 # Simulate the start-up at tt
 run: logic
-	signoff sim $(CONFIG) startup --corner tt --at tank_q=10
+	signoff sim $(CONFIG) startup --corner tt
 
 # Run the project's own tests, then the whole sign-off
 test: logic
 	python3 -m pytest -q tests
 	signoff run $(CONFIG)
+
+# Remake the datasheet plots, which matplotlib draws from fresh bench runs
+plots: logic
+	signoff sim $(CONFIG) startup step --corner tt,slow_cold,fast_hot --at tank_q=10,20
+	python3 doc/plots.py
 
 clean:
 	rm -rf build spec

@@ -61,6 +61,12 @@ Every figure below comes from the schematic netlists with estimated wire loads a
 | Peak swing after release, Q = 20 | at most 1.98 V (own row) | 1.14 to 1.47 V | fast_hot | startup |
 | Active power, Q = 10 | at most 3.6 mW | 1.22 mW | tt | startup |
 
+![Start-up at tt](doc/startup_tt.png)
+
+![Envelope after ISET steps](doc/step_envelope.png)
+
+Both plots are drawn by doc/plots.py from fresh startup and step runs (`make plots`, which needs matplotlib), from the schematic.
+
 The model, the logic's own bench and flow, and the phase-noise estimate are not built yet, so their rows stand open in signoff/pending, which also lists the ISET current in power-down and every part still to be built.
 
 ## Using it
