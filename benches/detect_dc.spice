@@ -1,11 +1,7 @@
 * aac_osc detector and core at zero swing
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../netlist/aac_core.spice
-.include ../netlist/aac_detect.spice
-.include ../netlist/aac_lpf.spice
-.include ../netlist/aac_bias.spice
-.include tank.spice
+.include macro.spice
 .param vdd=1.8 tank_q=10
 
 VDD vdd 0 {vdd}

@@ -49,7 +49,7 @@ Findings of the plan review
      - At slow_cold a VCM of 0.60 V less the follower VGS leaves REPS near 0 V, and at Q = 6 the ISNK sink leaves saturation.
      - medium
      - Pair of W = 192 um at L = 0.15 um, and a setting-current sink of W = 40 um, L = 4 um that saturates near 70 mV.
-     - detect_dc bench at slow_cold (VCM 0.662 V and REPS 0.137 V at zero swing); startup_q6 at slow_cold.
+     - detect_dc bench at slow_cold (VCM 0.662 V and REPS 0.136 V at zero swing); startup_q6 at slow_cold.
 
 Cases of the second review
 --------------------------

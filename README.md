@@ -43,23 +43,23 @@ The host must derive ISET from a band-gap voltage across a res_high_po resistor 
 
 Every figure below comes from the schematic netlists with estimated wire loads and junction areas, run by `signoff run signoff/aac_osc.toml` (the whole sign-off, as `make test` runs it) over tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low). None comes from an extracted layout yet, so the swing and ready rows, which the specification holds on the extracted layout, are met on the schematic only. The logic in these runs is the d_cosim view of rtl/ready_qual.sv.
 
-| Figure | Limit | Result | Worst at | Bench |
-|---|---|---|---|---|
-| Swing, Q = 10 | 0.70 to 0.90 V | 0.785 to 0.837 V | slow_cold, fast_hot | startup |
-| Swing at tt | 0.70 to 0.90 V | 0.809 V | tt | startup |
-| Swing deviation over Q = 6 and 20, tt | at most 5% (stretch 3%) | 1.28% | tt | qsweep |
-| Swing sigma over mean, 30 samples | at most 2% | 1.84% | tt | mismatch |
-| READY after release | at most 2 us | 0.78 to 0.88 us (1.04 to 1.08 us at Q = 6) | slow_cold | startup |
-| Swing error at READY | at most 5% | 0.05% | fast_hot | startup |
-| Overshoot after a 10% ISET step | at most 20% | 0.39% | slow_cold | step |
-| Overshoot after a 10% ISET step, Q = 20 | at most 20% (own row) | 14.4% | slow_cold | step |
-| Envelope ripple after the steps, Q = 20 | at most 2% | 0.06% | fast_hot | step |
-| Settled swing, Q = 6 | at least 0.70 V | 0.782 V | slow_cold | startup |
-| Frequency | 250 to 270 MHz | 256.5 to 261.0 MHz | fast_hot | startup |
-| Power-down current from VDD, clock running | at most 1 uA | 0.39 uA | fast_hot | pd |
-| Power-down current with the ISET pin counted | at most 1 uA (own row) | 11.6 uA, not met | fast_hot | pd |
-| Peak swing after release, Q = 20 | at most 1.98 V (own row) | 1.14 to 1.47 V | fast_hot | startup |
-| Active power, Q = 10 | at most 3.6 mW | 1.22 mW | tt | startup |
+| Figure | Limit | Result | Worst at | Bench | Source |
+|---|---|---|---|---|---|
+| Swing, Q = 10 | 0.70 to 0.90 V | 0.785 to 0.837 V | slow_cold, fast_hot | startup | schematic |
+| Swing at tt | 0.70 to 0.90 V | 0.809 V | tt | startup | schematic |
+| Swing deviation over Q = 6 and 20, tt | at most 5% (stretch 3%) | 1.28% | tt | qsweep | schematic |
+| Swing sigma over mean, 30 samples | at most 2% | 1.84% | tt | mismatch | schematic |
+| READY after release | at most 2 us | 0.78 to 0.88 us (1.04 to 1.08 us at Q = 6) | slow_cold | startup | schematic |
+| Swing error at READY | at most 5% | 0.05% | fast_hot | startup | schematic |
+| Overshoot after a 10% ISET step | at most 20% | 0.39% | slow_cold | step | schematic |
+| Overshoot after a 10% ISET step, Q = 20 | at most 20% (own row) | 14.4% | slow_cold | step | schematic |
+| Envelope ripple after the steps, Q = 20 | at most 2% | 0.06% | fast_hot | step | schematic |
+| Settled swing, Q = 6 | at least 0.70 V | 0.782 V | slow_cold | startup | schematic |
+| Frequency | 250 to 270 MHz | 256.5 to 261.0 MHz | fast_hot | startup | schematic |
+| Power-down current from VDD, clock running | at most 1 uA | 0.39 uA | fast_hot | pd | schematic |
+| Power-down current with the ISET pin counted | at most 1 uA (own row) | 11.6 uA, not met | fast_hot | pd | schematic |
+| Peak swing after release, Q = 20 | at most 1.98 V (own row) | 1.14 to 1.47 V | fast_hot | startup | schematic |
+| Active power, Q = 10 | at most 3.6 mW | 1.22 mW | tt | startup | schematic |
 
 ![Start-up at tt](doc/startup_tt.png)
 

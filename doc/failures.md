@@ -16,7 +16,7 @@ With the ISET replica at 1/120 of the tail, PARK started the tail near 1 mA, and
 
 ## I_SET copy in triode at slow_cold
 
-The PMOS diode of the setting-current source was L = 5 um, W = 10 um. At slow_cold it needed 1.46 V of VSG, so the NMOS copy that feeds it had only 0.16 V across it, left saturation and delivered 8.4 uA for 9.1 uA of ISET. I_SET R_SET fell to 0.184 V against 0.197 V at tt (detect_dc bench). The source and sink diodes and their copies are now W/L = 10, and I_SET R_SET is 0.197 to 0.199 V over the three corners.
+The PMOS diode of the setting-current source was L = 5 um, W = 10 um. At slow_cold it needed 1.46 V of VSG, so the NMOS copy that feeds it had only 0.16 V across it, left saturation and delivered 8.4 uA for 9.1 uA of ISET. I_SET R_SET fell to 0.184 V against 0.197 V at tt (detect_dc bench). The source and sink diodes and their copies are now W/L = 10, and I_SET R_SET was then 0.197 to 0.199 V over the three corners. After the string units were shortened by 4% to centre the swing, it is 0.188 to 0.190 V.
 
 ## Co-simulated logic run twice
 
@@ -37,3 +37,7 @@ With the input pair's body at the tail node, aac_amp had 10.8 dB of gain and a 0
 ## Comparator leakage in power-down
 
 The comparator's output inverters at L = 0.15 um leaked 97 nA at fast_hot in power-down (cmp_hyst bench). They are now L = 0.5 um, and the comparator draws 0.03 nA there.
+
+## Bench measures on vectors that were not saved
+
+The first mismatch deck measured `v(t1,t2)` after `.save v(t1) v(t2)`, and the first pd_pulse deck lost its PD and clock sources' series resistors, so PD floated and the measures found no edge. Both runs failed rather than giving a figure. The mismatch deck now forms the difference in its control block before measuring it, and the pd_pulse deck drives PD and CLK through 50 ohm as the other benches do.
