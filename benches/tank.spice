@@ -18,7 +18,7 @@ CB2 T2 VSS 0.306p
 * 10 uA from a 1.2 V reference across the kit's high-resistance poly, on a
 * supply of its own so that the macro's supply current leaves it out
 .subckt iset_source ISET BG VSS
-XRREF BG SENSE VSS sky130_fd_pr__res_high_po W=1 L=368.4
+XRREF BG SENSE VSS sky130_fd_pr__res_high_po W=1.41 L=520.5
 VSENSE SENSE VSS 0
 VOWN OWN VSS 1.8
 FOUT OWN ISET VSENSE 1

@@ -10,49 +10,54 @@ XHP DREPL PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=
 XF1 DRECT T1 RECT VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=4 ad=2.9 as=2.9 pd=24 ps=24 $ lvt for headroom at slow_cold, W L of 20 um2 for 1 mV sigma
 XF2 DRECT T2 RECT VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=4 ad=2.9 as=2.9 pd=24 ps=24 $ matches XF1
 
-* replica followers at the centre tap
-XF3 DREPL CT REPS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=4 ad=2.9 as=2.9 pd=24 ps=24 $ matches XF1
-XF4 DREPL CT REPS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=4 ad=2.9 as=2.9 pd=24 ps=24 $ matches XF1
+* centre-tap filter for the replica gates
+* CT moves at twice the tank frequency, and the replica followers would carry that ripple onto REPS, VREF and V90.
+XRG CT CTF VSS sky130_fd_pr__res_high_po W=0.69 L=40 $ about 20 kohm, no DC current flows so the replica keeps the DC of CT
+XCG CTF VSS sky130_fd_pr__cap_mim_m3_1 W=12 L=12 $ 0.3 pF, pole near 25 MHz, 20 times below 2f
+
+* replica followers at the filtered centre tap
+XF3 DREPL CTF REPS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=4 ad=2.9 as=2.9 pd=24 ps=24 $ matches XF1
+XF4 DREPL CTF REPS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=4 ad=2.9 as=2.9 pd=24 ps=24 $ matches XF1
 
 * rectifier load, twelve units
-XRL1 RECT RL1 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ 1.92 kohm unit, shared with the string, length sets I_SET R_SET for 0.8 V
-XRL2 RL1 RL2 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
-XRL3 RL2 RL3 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
-XRL4 RL3 RL4 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
-XRL5 RL4 RL5 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
-XRL6 RL5 RL6 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
-XRL7 RL6 RL7 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
-XRL8 RL7 RL8 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
-XRL9 RL8 RL9 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
-XRL10 RL9 RL10 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
-XRL11 RL10 RL11 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
-XRL12 RL11 VSS VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit, 23 kohm in all
+XRL1 RECT RL1 VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ 1.9 kohm unit at the kit width of 1.41 um, shared with the string, length sets I_SET R_SET for 0.8 V
+XRL2 RL1 RL2 VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ unit
+XRL3 RL2 RL3 VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ unit
+XRL4 RL3 RL4 VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ unit
+XRL5 RL4 RL5 VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ unit
+XRL6 RL5 RL6 VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ unit
+XRL7 RL6 RL7 VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ unit
+XRL8 RL7 RL8 VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ unit
+XRL9 RL8 RL9 VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ unit
+XRL10 RL9 RL10 VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ unit
+XRL11 RL10 RL11 VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ unit
+XRL12 RL11 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ unit, 22.8 kohm in all
 
 * replica load, twelve units
-XRR1 REPS RR1 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ matches the rectifier load
-XRR2 RR1 RR2 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
-XRR3 RR2 RR3 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
-XRR4 RR3 RR4 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
-XRR5 RR4 RR5 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
-XRR6 RR5 RR6 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
-XRR7 RR6 RR7 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
-XRR8 RR7 RR8 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
-XRR9 RR8 RR9 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
-XRR10 RR9 RR10 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
-XRR11 RR10 RR11 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
-XRR12 RR11 VSS VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
+XRR1 REPS RR1 VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ matches the rectifier load
+XRR2 RR1 RR2 VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ unit
+XRR3 RR2 RR3 VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ unit
+XRR4 RR3 RR4 VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ unit
+XRR5 RR4 RR5 VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ unit
+XRR6 RR5 RR6 VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ unit
+XRR7 RR6 RR7 VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ unit
+XRR8 RR7 RR8 VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ unit
+XRR9 RR8 RR9 VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ unit
+XRR10 RR9 RR10 VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ unit
+XRR11 RR10 RR11 VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ unit
+XRR12 RR11 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ unit
 
 * setting string, V90 one unit below VREF
-XRS1 VREF V90 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
-XRS2 V90 RS2 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
-XRS3 RS2 RS3 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
-XRS4 RS3 RS4 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
-XRS5 RS4 RS5 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
-XRS6 RS5 RS6 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
-XRS7 RS6 RS7 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
-XRS8 RS7 RS8 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
-XRS9 RS8 RS9 VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit
-XRS10 RS9 REPS VSS sky130_fd_pr__res_high_po W=1 L=4.73 $ unit, 19.2 kohm in all
+XRS1 VREF V90 VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ unit
+XRS2 V90 RS2 VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ unit
+XRS3 RS2 RS3 VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ unit
+XRS4 RS3 RS4 VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ unit
+XRS5 RS4 RS5 VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ unit
+XRS6 RS5 RS6 VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ unit
+XRS7 RS6 RS7 VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ unit
+XRS8 RS7 RS8 VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ unit
+XRS9 RS8 RS9 VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ unit
+XRS10 RS9 REPS VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ unit, 19 kohm in all
 
 * setting current in at VREF, out at REPS
 XMSRC VREF ISRC VDD VDD sky130_fd_pr__pfet_01v8 L=3 W=30 nf=3 ad=4.35 as=4.35 pd=35 ps=35 $ copy of the bias diode, W L of 90 um2 for 0.5% sigma
