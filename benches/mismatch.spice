@@ -19,11 +19,16 @@ Xdut t1 t2 ct iset pd clk ready vdd 0 aac_osc
 CREADY ready 0 5f
 
 * swing over the last 50 cycles
-.save v(t1) v(t2)
+.save v(t1) v(t2) v(ready) v(pd)
 .tran 20p 1.2u
 .control
+set wr_singlescale
+set wr_vecnames
 run
 let diff = v(t1) - v(t2)
+let ready = v(ready)
+let pd = v(pd)
+wrdata mismatch.dat ready pd
 meas tran swing_pp pp diff from=1.0077u to=1.2u
 let swing_v = swing_pp / 2
 print swing_v

@@ -21,7 +21,7 @@ RCLK clksrc clk 50
 Xdut t1 t2 ct iset pd clk ready vdd 0 aac_osc
 CREADY ready 0 5f
 
-.save v(t1) v(t2) v(ready) v(pd) i(VDD)
+.save v(t1) v(t2) v(ready) v(pd) v(xdut.comp) i(VDD)
 .tran 20p 3u
 .meas tran supply_a avg i(VDD) from=2.5u to=3u
 .meas tran power_mw param='-supply_a*vdd*1000'
@@ -33,7 +33,8 @@ run
 let diff = v(t1) - v(t2)
 let ready = v(ready)
 let pd = v(pd)
-wrdata startup.dat diff ready pd
+let comp = v(xdut.comp)
+wrdata startup.dat diff ready pd comp
 quit
 .endc
 

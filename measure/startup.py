@@ -19,6 +19,28 @@ def ready_time(table, vdd):
     return (release[0], rises[0]), ""
 
 
+def comp_early_rises(table, vdd, release, final):
+    """COMP rises after release and before the envelope first reaches 90% of final."""
+    peak_time, peak_height = envelope(table["time"], table["diff"])
+    reached = peak_time[(peak_time > release) & (peak_height >= 0.9 * final)]
+    if len(reached) == 0:
+        raise MeasureError("the envelope never reaches 90% of its final value")
+    rises = crossings(table["time"], table["comp"], vdd / 2, +1)
+    return int(np.count_nonzero((rises > release) & (rises < reached[0])))
+
+
+def ready_drops(table, vdd):
+    """READY falls after its first rise at which PD is low, or None if READY never rises."""
+    half = vdd / 2
+    rises = crossings(table["time"], table["ready"], half, +1)
+    if len(rises) == 0:
+        return None
+    falls = crossings(table["time"], table["ready"], half, -1)
+    falls = falls[falls > rises[0]]
+    pd_at_fall = np.interp(falls, table["time"], table["pd"])
+    return int(np.count_nonzero(pd_at_fall < half))
+
+
 def measure(table, vdd):
     time, diff = table["time"], table["diff"]
     figures = {"swing_v": swing(time, diff), "freq_mhz": frequency(time, diff) / 1e6}
@@ -29,8 +51,12 @@ def measure(table, vdd):
     if edges is None:
         return figures, reason
 
-    # compare the envelope at READY with the settled swing
+    # count false COMP pulses before the swing exists and READY drops after its rise
     release, ready = edges
+    figures["comp_early_rises"] = comp_early_rises(table, vdd, release, figures["swing_v"])
+    figures["ready_drops"] = ready_drops(table, vdd)
+
+    # compare the envelope at READY with the settled swing
     peak_time, peak_height = envelope(time, diff)
     if len(peak_time) < 2 or not peak_time[0] <= ready <= peak_time[-1]:
         raise MeasureError("no envelope around the READY edge")
@@ -42,7 +68,7 @@ def measure(table, vdd):
 
 def main():
     vdd = supply()
-    table = read_table(data_dir() / "startup.dat", ["diff", "ready", "pd"])
+    table = read_table(data_dir() / "startup.dat", ["diff", "ready", "pd", "comp"])
     figures, reason = measure(table, vdd)
     for name, value in figures.items():
         report(name, value)

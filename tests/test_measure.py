@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import qsweep, startup, step
+from measure import mismatch, qsweep, startup, step
 from measure.waveform import (MeasureError, crossings, envelope, frequency, read_table,
                               swing)
 
@@ -111,7 +111,7 @@ def test_swing_and_frequency_over_last_cycles():
 
 # start-up
 
-def startup_case(folder, pd_falls=True, ready_rises=True):
+def startup_case(folder, pd_falls=True, ready_rises=True, pd_back_at=None, comp_pulses=()):
     time = irregular_time(2.0e-6, seed=3)
     release = 0.1e-6
     amplitude = np.where(time > release, 0.8 * (1 - np.exp(-(time - release) / 0.3e-6)), 0.0)
@@ -120,6 +120,8 @@ def startup_case(folder, pd_falls=True, ready_rises=True):
     # ramp PD down over 1 ns, or up when pd_falls is off
     ramp = np.clip((time - release) / 1e-9, 0, 1)
     pd = VDD * (1 - ramp) if pd_falls else VDD * ramp
+    if pd_back_at is not None:
+        pd = np.maximum(pd, VDD * np.clip((time - pd_back_at) / 1e-9, 0, 1))
 
     # glitch READY before release, then raise it over 10 ns at 1.3 us and drop it at 1.6 us
     ready = np.zeros_like(time)
@@ -127,7 +129,13 @@ def startup_case(folder, pd_falls=True, ready_rises=True):
     if ready_rises:
         ready = np.maximum(ready, VDD * np.clip((time - 1.3e-6) / 10e-9, 0, 1))
         ready[time > 1.6e-6] = 0.0
-    write_table(folder / "startup.dat", {"time": time, "diff": diff, "ready": ready, "pd": pd})
+
+    # hold COMP high from 0.85 us, with any early pulses of 20 ns before that
+    comp = np.where(time > 0.85e-6, VDD, 0.0)
+    for start in comp_pulses:
+        comp[(time > start) & (time < start + 20e-9)] = VDD
+    write_table(folder / "startup.dat",
+                {"time": time, "diff": diff, "ready": ready, "pd": pd, "comp": comp})
     return release, amplitude, time
 
 
@@ -146,6 +154,27 @@ def test_startup_figures(tmp_path):
     assert values["ready_us"] == pytest.approx((ready - release - 0.5e-9) * 1e6, abs=1e-4)
     assert values["ready_swing_err_pct"] == pytest.approx(
         abs(at_ready - settled) / settled * 100, abs=0.05)
+    assert values["comp_early_rises"] == 0
+    assert values["ready_drops"] == 1
+
+
+@pytest.mark.parametrize("pulses, early", [((0.3e-6, 0.5e-6), 2), ((0.5e-6,), 1),
+                                           ((0.02e-6, 0.95e-6), 0), ((0.77e-6,), 1)])
+def test_startup_comp_early_rises(tmp_path, pulses, early):
+    # the envelope reaches 90% of its final value near 0.79 us, and COMP rises for good at 0.85 us
+    startup_case(tmp_path, comp_pulses=pulses)
+    result = run_module("startup", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["comp_early_rises"] == early
+
+
+@pytest.mark.parametrize("pd_back_at, drops", [(None, 1), (1.55e-6, 0), (1.65e-6, 1)])
+def test_startup_ready_drops_only_with_pd_low(tmp_path, pd_back_at, drops):
+    # READY falls at 1.6 us, which counts only while PD is still low
+    startup_case(tmp_path, pd_back_at=pd_back_at)
+    result = run_module("startup", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["ready_drops"] == drops
 
 
 def test_startup_pd_rising_is_not_a_release(tmp_path):
@@ -174,12 +203,40 @@ def test_startup_peak_excursion(tmp_path, sign):
     diff = amplitude * np.where(sign * carrier > 0, carrier, 0.9 * carrier)
     pd = np.full_like(time, VDD)
     pd[time > 0.05e-6] = 0.0
-    write_table(tmp_path / "startup.dat", {"time": time, "diff": diff, "ready": np.zeros_like(time), "pd": pd})
+    write_table(tmp_path / "startup.dat", {"time": time, "diff": diff, "ready": np.zeros_like(time), "pd": pd,
+                                           "comp": np.zeros_like(time)})
     result = run_module("startup", tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert values["peak_diff_v"] == pytest.approx(1.3, rel=5e-3)
     assert values["swing_v"] == pytest.approx(0.8 * 1.9 / 2, rel=2e-3)
+
+
+# READY in a mismatch sample
+
+def mismatch_case(folder, ready_rises=True, drop_at=None):
+    time = irregular_time(1.2e-6, seed=7)
+    pd = np.where(time > 10e-9, 0.0, VDD)
+    ready = np.where(time > 0.75e-6, VDD, 0.0) if ready_rises else np.zeros_like(time)
+    if drop_at is not None:
+        ready[(time > drop_at) & (time < drop_at + 40e-9)] = 0.0
+    write_table(folder / "mismatch.dat", {"time": time, "ready": ready, "pd": pd})
+
+
+@pytest.mark.parametrize("drop_at, drops", [(None, 0), (0.9e-6, 1), (0.5e-6, 0)])
+def test_mismatch_ready_drops(tmp_path, drop_at, drops):
+    # a gap before the first rise is no drop
+    mismatch_case(tmp_path, drop_at=drop_at)
+    result = run_module("mismatch", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == {"ready_drops": drops}
+
+
+def test_mismatch_without_ready_fails(tmp_path):
+    mismatch_case(tmp_path, ready_rises=False)
+    result = run_module("mismatch", tmp_path)
+    assert result.returncode != 0
+    assert "READY never rises" in result.stderr
 
 
 # setting-current steps
@@ -296,8 +353,10 @@ VALID = {
     "startup": lambda folder: startup_case(folder),
     "step": lambda folder: step_case(folder, (0.1, 0.0), (0.1, 0.0)),
     "qsweep": lambda folder: qsweep_case(folder, {6: 0.8, 10: 0.8, 20: 0.8}),
+    "mismatch": lambda folder: mismatch_case(folder),
 }
-TARGET = {"startup": "startup.dat", "step": "step.dat", "qsweep": "q20.dat"}
+TARGET = {"startup": "startup.dat", "step": "step.dat", "qsweep": "q20.dat",
+          "mismatch": "mismatch.dat"}
 
 
 def spoil(path, fault):
@@ -318,7 +377,7 @@ def spoil(path, fault):
 
 
 @pytest.mark.parametrize("fault", ["missing", "empty", "garbled", "column", "short"])
-@pytest.mark.parametrize("module", ["startup", "step", "qsweep"])
+@pytest.mark.parametrize("module", ["startup", "step", "qsweep", "mismatch"])
 def test_bad_input_fails(tmp_path, module, fault):
     VALID[module](tmp_path)
     spoil(tmp_path / TARGET[module], fault)
