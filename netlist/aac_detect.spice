@@ -10,14 +10,9 @@ XHP DREPL PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=
 XF1 DRECT T1 RECT VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=4 ad=2.9 as=2.9 pd=24 ps=24 $ lvt for headroom at slow_cold, W L of 20 um2 for 1 mV sigma
 XF2 DRECT T2 RECT VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=4 ad=2.9 as=2.9 pd=24 ps=24 $ matches XF1
 
-* centre-tap filter for the replica gates
-* CT moves at twice the tank frequency, and the replica followers would carry that ripple onto REPS, VREF and V90.
-XRG CT CTF VSS sky130_fd_pr__res_high_po W=0.69 L=40 $ about 20 kohm, no DC current flows so the replica keeps the DC of CT
-XCG CTF VSS sky130_fd_pr__cap_mim_m3_1 W=12 L=12 $ 0.3 pF, pole near 25 MHz, 20 times below 2f
-
-* replica followers at the filtered centre tap
-XF3 DREPL CTF REPS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=4 ad=2.9 as=2.9 pd=24 ps=24 $ matches XF1
-XF4 DREPL CTF REPS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=4 ad=2.9 as=2.9 pd=24 ps=24 $ matches XF1
+* replica followers at the centre tap
+XF3 DREPL CT REPS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=4 ad=2.9 as=2.9 pd=24 ps=24 $ matches XF1
+XF4 DREPL CT REPS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=4 ad=2.9 as=2.9 pd=24 ps=24 $ matches XF1
 
 * rectifier load, twelve units
 XRL1 RECT RL1 VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ 1.9 kohm unit at the kit width of 1.41 um, shared with the string, length sets I_SET R_SET for 0.8 V
@@ -47,9 +42,9 @@ XRR10 RR9 RR10 VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ unit
 XRR11 RR10 RR11 VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ unit
 XRR12 RR11 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ unit
 
-* setting string, V90 one unit below VREF
-XRS1 VREF V90 VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ unit
-XRS2 V90 RS2 VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ unit
+* setting string, tapped one unit below the top
+XRS1 VSTRING VTAP VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ unit
+XRS2 VTAP RS2 VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ unit
 XRS3 RS2 RS3 VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ unit
 XRS4 RS3 RS4 VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ unit
 XRS5 RS4 RS5 VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ unit
@@ -59,8 +54,16 @@ XRS8 RS7 RS8 VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ unit
 XRS9 RS8 RS9 VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ unit
 XRS10 RS9 REPS VSS sky130_fd_pr__res_high_po W=1.41 L=7.1 $ unit, 19 kohm in all
 
-* setting current in at VREF, out at REPS
-XMSRC VREF ISRC VDD VDD sky130_fd_pr__pfet_01v8 L=3 W=30 nf=3 ad=4.35 as=4.35 pd=35 ps=35 $ copy of the bias diode, W L of 90 um2 for 0.5% sigma
+* setting current in at the string top, out at REPS
+XMSRC VSTRING ISRC VDD VDD sky130_fd_pr__pfet_01v8 L=3 W=30 nf=3 ad=4.35 as=4.35 pd=35 ps=35 $ copy of the bias diode, W L of 90 um2 for 0.5% sigma
 XMSNK REPS ISNK VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=40 nf=4 ad=5.8 as=5.8 pd=44 ps=44 $ copy of the bias diode, saturated above 0.1 V
+
+* reference line filters
+* REPS follows the 2f ripple of CT like RECT does, which keeps their DC equal, so the
+* ripple is removed on the way to the amplifier and comparator instead. No DC flows here.
+XRFR VSTRING VREF VSS sky130_fd_pr__res_high_po W=0.69 L=40 $ about 19 kohm
+XCFR VREF VSS sky130_fd_pr__cap_mim_m3_1 W=12 L=12 $ 0.3 pF, pole near 28 MHz, 20 times below 2f
+XRFT VTAP V90 VSS sky130_fd_pr__res_high_po W=0.69 L=40 $ matches the VREF filter
+XCFT V90 VSS sky130_fd_pr__cap_mim_m3_1 W=12 L=12 $ matches the VREF filter
 
 .ends aac_detect
