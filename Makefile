@@ -3,7 +3,7 @@
 CONFIG := signoff/aac_osc.toml
 SKY130_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-.PHONY: all logic run test plots clean
+.PHONY: all logic run test plots clean mismatch-long mismatch-contributors crossings
 
 all: logic
 
@@ -31,3 +31,13 @@ plots: logic
 
 clean:
 	rm -rf build spec
+
+# Records outside CI
+mismatch-long: logic
+	signoff sim $(CONFIG) mismatch --corner tt --samples 100 --out build/mismatch-long
+
+mismatch-contributors:
+	python3 doc/mismatch_contributors.py --samples 100
+
+crossings:
+	python3 doc/crossings.py
