@@ -2,8 +2,9 @@
 
 CONFIG := signoff/aac_osc.toml
 SKY130_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all logic run test plots clean
+.PHONY: all logic layout run test plots clean
 
 all: logic
 
@@ -15,17 +16,26 @@ build/ready_qual.vvp: rtl/ready_qual.sv rtl/ready_qual_cosim.sv
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s ready_qual_cosim -o $@ \
 	  -l $(SKY130_HD)/primitives.v -l $(SKY130_HD)/sky130_fd_sc_hd.v $^
 
+# Draw aac_detect with the kit's device generators, always afresh because it takes a second
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/aac_detect.tcl < /dev/null > magic.log 2>&1 || (tail -20 magic.log; exit 1)
+	grep "magic_drc_errors\|layout written" build/layout/magic.log
+	test -f build/layout/aac_detect.gds
+
 # Simulate the start-up at tt
 run: logic
 	signoff sim $(CONFIG) startup --corner tt
 
 # Run the project's own tests, then the whole sign-off
-test: logic
+test: logic layout
 	python3 -m pytest -q tests
+	signoff run signoff/aac_detect.toml
 	signoff run $(CONFIG)
 
 # Remake the datasheet plots, which matplotlib draws from fresh bench runs
-plots: logic
+plots: logic layout
 	signoff sim $(CONFIG) startup step --corner tt,slow_cold,fast_hot --at tank_q=10,20
 	python3 doc/plots.py
 

@@ -16,11 +16,6 @@ CW_T2 T2 VSS 20f
 CW_CT CT VSS 15f
 CW_VTAIL VTAIL VSS 10f
 
-* wire loads of aac_detect
-CW_RECT RECT VSS 8f
-CW_VREF VREF VSS 5f
-CW_V90 V90 VSS 5f
-
 * wire loads of aac_lpf
 CW_VDET VDET VSS 8f
 
