@@ -36,10 +36,12 @@ op
 let offset_mv = (v(rect) - v(xdut.reps)) * 1000
 let setting_v = v(vref) - v(xdut.reps)
 let cm_v = v(cm)
+let reps_v = v(xdut.reps)
 let iset_ua = i(VSENSE) * 1e6
 print offset_mv
 print setting_v
 print cm_v
+print reps_v
 print iset_ua
 quit
 .endc

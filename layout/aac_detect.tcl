@@ -397,9 +397,9 @@ foreach x [list [expr {$well_left + 0.7}] [expr {$well_right - 0.7}]] {
 }
 hwire m2 $y_vdd [expr {$well_left + 0.4}] [expr {$well_right - 0.4}]
 
-# Replica gate filter below the followers
+# Replica gate filter, the resistor below the followers and the capacitor beside the array
 set filter_y -27.0
-set filter_x [expr {-14.0}]
+set filter_x -14.0
 set filter_end [expr {($filter_l - 0.16) / 2.0 + 2.105}]
 place sky130_fd_pr__res_high_po_0p69 XRG $filter_x $filter_y 90 w $filter_w l $filter_l nx 1 guard 0
 set ct_x [expr {$filter_x - $filter_end + 1.05}]
@@ -407,20 +407,26 @@ set ctf_x [expr {$filter_x + $filter_end - 1.05}]
 vwire m1 $ctf_x $filter_y $y_track(ctf)
 via1 $ctf_x $y_track(ctf)
 
-set cap_x 30.0
-set cap_y -33.5
+set plate_half [expr {$filter_cap / 2.0 + 0.93}]
+set cap_x [expr {[res_x [expr {$res_slots - 1}]] + $res_w / 2.0 + 2.0 + $plate_half}]
+set cap_y 0.5
 place sky130_fd_pr__cap_mim_m3_1 XCG $cap_x $cap_y 0 w $filter_cap l $filter_cap
-via1 [expr {$ctf_x + 0.6}] $filter_y
-via2 [expr {$ctf_x + 0.6}] $filter_y
-via3 [expr {$ctf_x + 0.6}] $filter_y
-rect m3 [expr {$ctf_x + 0.3}] [expr {$filter_y - 0.3}] [expr {$ctf_x + 0.9}] [expr {$filter_y + 0.3}]
-rect m4 [expr {$ctf_x + 0.4}] [expr {$filter_y - 1.6}] [expr {$cap_x - 5.5}] [expr {$filter_y + 0.17}]
+
+# Take CTF up to the top plate on metal4
+set ctf_via [expr {$ctf_x + 0.6}]
+set ctf_riser [expr {$cap_x - $filter_cap / 2.0 + 2.0}]
+via1 $ctf_via $filter_y
+via2 $ctf_via $filter_y
+via3 $ctf_via $filter_y
+rect m3 [expr {$ctf_via - 0.3}] [expr {$filter_y - 0.3}] [expr {$ctf_via + 0.3}] [expr {$filter_y + 0.3}]
+hwire m4 $filter_y [expr {$ctf_via - 0.2}] [expr {$ctf_riser + 0.5}] 1.0
+vwire m4 $ctf_riser $filter_y [expr {$cap_y - $filter_cap / 2.0 + 2.0}] 1.0
 
 # Guard ring and VSS
 set ring_left [expr {$sink_left - $sink_l / 2.0 - 0.29 - 2.2}]
 set ring_right [expr {$well_right + 2.2}]
 set ring_top 9.0
-set ring_bottom [expr {$cap_y - $filter_cap / 2.0 - 2.8}]
+set ring_bottom [expr {$filter_y - 2.5}]
 tap p [expr {$ring_left - 0.17}] $ring_bottom [expr {$ring_left + 0.17}] $ring_top
 tap p [expr {$ring_right - 0.17}] $ring_bottom [expr {$ring_right + 0.17}] $ring_top
 tap p $ring_left [expr {$ring_bottom - 0.17}] $ring_right [expr {$ring_bottom + 0.17}]

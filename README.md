@@ -41,7 +41,7 @@ The host must derive ISET from a band-gap voltage across a res_high_po resistor 
 
 ## Results
 
-Every figure below comes from the schematic netlists with estimated wire loads and junction areas, run by `signoff run signoff/aac_osc.toml` (the whole sign-off, as `make test` runs it) over tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low). None comes from an extracted layout yet, so the swing and ready rows, which the specification holds on the extracted layout, are met on the schematic only. The logic in these runs is the d_cosim view of rtl/ready_qual.sv.
+Every figure below comes from the schematic netlists with estimated wire loads and junction areas, run by `signoff run signoff/aac_osc.toml` (the whole sign-off, as `make test` runs it) over tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low). They were made before aac_detect was drawn. The whole-circuit benches now simulate the extracted aac_detect (see Layout of aac_detect below), and the other blocks are still schematics. The logic in these runs is the d_cosim view of rtl/ready_qual.sv.
 
 | Figure | Limit | Result | Worst at | Bench | Source |
 |---|---|---|---|---|---|
@@ -68,6 +68,46 @@ Every figure below comes from the schematic netlists with estimated wire loads a
 Both plots are drawn by doc/plots.py from fresh startup and step runs (`make plots`, which needs matplotlib), from the schematic.
 
 The model, the logic's own bench and flow, and the phase-noise estimate are not built yet, so their rows stand open in signoff/pending, which also lists the ISET current in power-down and every part still to be built.
+
+## Layout of aac_detect
+
+aac_detect is drawn by layout/aac_detect.tcl, a Magic script that places the PDK's devices through `magic::gencell` and wires them with explicit boxes. `make layout` writes build/layout/aac_detect.mag and aac_detect.gds in about a second. The follower, resistor and copy sizes are variables at the top of the script. `signoff run signoff/aac_detect.toml` checks DRC, LVS and extraction, and simulates the extracted block loaded by aac_lpf in benches/detect_offset.spice. The layout of aac_detect in signoff/aac_osc.toml makes every whole-circuit bench use the extracted detector, so netlist/aac_osc.spice no longer holds wire loads for it.
+
+![aac_detect layout](doc/aac_detect_layout.png)
+
+The picture is drawn from the GDS by doc/layout.py (`$PYTHON_EXE doc/layout.py` after `make layout`). The parts that set the swing are matched as follows.
+
+- The rectifier followers XF1 and XF2 (A) and the replica followers XF3 and XF4 (B) are sixteen single fingers of W = 5 um and L = 1 um in one row, ABBA BAAB ABBA BAAB, with a dummy finger at each end. Each follower's four fingers have their centroid at the centre of the row. Every finger has its source on the left. The source and drain tracks (RECT, REPS, DRECT, DREPL) run above the row and the gate tracks (T1, T2, CTF) below it.
+- The 34 resistor units and two dummies form one array of equal units. The rectifier and replica loads alternate unit by unit in two groups of twelve, mirrored about the centre, and the ten string units sit in the middle.
+- The sink copy XMSNK is left of the followers and the source copy XMSRC is right of them, in one well with the headers XHR and XHP. Each copy is drawn as single fingers of W = 10 um with a dummy finger at each end.
+- The replica gate filter XRG runs below the followers, and its capacitor XCG sits beside the resistor array.
+- A p-tap ring surrounds the block. Tap strips beside and below the follower row and above the sink copy keep every n-diffusion within the 15 um of the latch-up rule LU.2.
+
+Every port is labelled on metal in the top cell, and so is REPS, which the offset bench probes.
+
+| Label | Layer | Where |
+|---|---|---|
+| T1, T2 | metal2 | gate tracks below the follower row |
+| CT | metal1 | left end of XRG |
+| ISRC, ISNK, PD | metal2 | gate tracks of XMSRC, XMSNK and the headers |
+| RECT, REPS | metal2 | source tracks above the follower row |
+| VREF | metal2 | track from the string top to the XMSRC drains |
+| V90 | metal1 | strap between the two upper string units |
+| VDD | metal2 | track across the well |
+| VSS | metal1 | guard ring |
+
+The detector's own rows hold on the extracted block at every corner (`signoff run signoff/aac_detect.toml`). The bench sets T1, T2 and CT from a PMOS diode at the pair's current density, which gives the zero-swing common mode of the core at each corner, and takes ISRC and ISNK from the diodes of aac_bias fed from a reference across the kit resistor.
+
+| Figure | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Zero-swing offset, RECT - REPS | -3 to 3 mV | -0.17 mV | -2.90 mV | 0.24 mV |
+| Setting level, VREF - REPS | 0.18 to 0.20 V | 0.191 V | 0.191 V | 0.191 V |
+| Area | | 4420 um2 | | |
+| Extracted wiring capacitance | | 234 fF | | |
+
+Note that the offset at slow_cold is within 0.1 mV of its limit (-2.70 mV on the schematic). At slow_cold REPS is 0.135 V, so the sink copy XMSNK works with far less drain voltage than its diode and takes less than the source copy gives, and the difference flows in the replica load.
+
+The start-up bench at tt with the extracted detector (`signoff sim signoff/aac_osc.toml startup --corner tt`) gives a swing of 0.778 V against 0.806 V with the schematic detector, READY at 0.715 us and a swing error at READY of 0.002%. The drawn detector has 16.7 fF of wiring on RECT, and its single-finger followers have twice the source area of the schematic's four-finger devices. Both add capacitance at RECT, which holds RECT nearer the peaks, raises the detector's gain and so lowers the swing.
 
 ## Using it
 
@@ -100,5 +140,6 @@ Block benches that no row uses are amp_range and cmp_hyst (aac_amp and aac_cmp o
 | benches/ | ngspice testbenches and the reference tank and ISET source (tank.spice) |
 | measure/ | envelope, swing, ready-time and step measurements run after the benches |
 | tests/ | tests of the measurement code and of the logic |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | the design review and the design failures met so far |
+| layout/ | the Magic script that draws aac_detect |
+| signoff/ | the configurations, the locked limits and the pending list |
+| doc/ | the design review, the design failures met so far, and the plot and layout picture scripts |
