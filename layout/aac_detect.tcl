@@ -50,7 +50,9 @@ proc vwire {layer x y1 y2 {width 0.3}} {
     rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
 }
 
-# Draw a via1 with its first metal along y and its second along x
+# Vias
+# The kit's sky130::via2_draw and via3_draw read the box in internal units and paint nothing
+# under units microns, so the vias are painted here.
 proc via1 {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
