@@ -3,7 +3,6 @@
 # Sizes
 set follower_w 5.0
 set follower_l 1.0
-set follower_fingers 4
 set res_w 1.41
 set res_l 7.1
 set source_w 10.0
@@ -19,7 +18,8 @@ set filter_l 40.0
 set filter_cap 12.0
 
 # Floorplan
-set follower_pitch [expr {$follower_l + 1.5}]
+set follower_pitch [expr {$follower_l + 1.1}]
+set follower_shared [expr {$follower_l + 0.29}]
 set source_pitch [expr {$source_l + 1.2}]
 set sink_pitch [expr {$sink_l + 1.1}]
 set res_pitch [expr {$res_w + 0.48}]
@@ -69,6 +69,14 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect m3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
     rect m4 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+}
+
+# Stack metal1 to metal4, with enough metal3 for its minimum area
+proc stack {x y} {
+    via1 $x $y
+    via2 $x $y
+    via3 $x $y
+    rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
 }
 
 # Draw a tap strip from diffusion up to metal1
@@ -148,11 +156,11 @@ set y_track(b_bottom) -7.1
 set y_track(a_cross) -7.9
 set y_track(b_cross) -8.7
 set y_track(vss) -9.5
-set y_track(vref) -10.3
+set y_track(vstring) -10.3
 set y_track(drepl) -11.1
 set y_track(drect) -11.9
 set y_track(reps) -12.7
-set y_track(rect) -13.5
+set y_track(rect) [expr {$device_top - 1.0}]
 set y_track(a_top) 6.3
 set y_track(b_top) 7.1
 
@@ -221,49 +229,63 @@ hwire m1 $contact_bottom [res_x 23] [res_x 24] 1.2
 vwire m1 [res_x 23] $contact_bottom $y_track(vss)
 via1 [res_x 23] $y_track(vss)
 
-# Bring VREF down on metal1, RECT and REPS on metal3 over the follower stubs
-vwire m1 [res_x 22] $contact_bottom $y_track(vref)
-via1 [res_x 22] $y_track(vref)
-foreach {slot net} {11 rect 12 reps} {
-    set x [res_x $slot]
-    via1 $x $contact_bottom
-    via2 $x $contact_bottom
-    vwire m3 $x $contact_bottom $y_track($net)
-    via2 $x $y_track($net)
-}
+# Bring the string top down on metal1, REPS on metal3 to its track above the follower row
+# and RECT on metal4 to its track over the row.
+vwire m1 [res_x 22] $contact_bottom $y_track(vstring)
+via1 [res_x 22] $y_track(vstring)
+set x [res_x 12]
+via1 $x $contact_bottom
+via2 $x $contact_bottom
+vwire m3 $x $contact_bottom $y_track(reps)
+via2 $x $y_track(reps)
+set x [res_x 11]
+stack $x $contact_bottom
+vwire m4 $x $contact_bottom $y_track(rect)
 
 # Follower row
-# A is the rectifier (F1, F2) and B the replica (F3, F4), in groups of four as ABBA BAAB.
-set row {}
-for {set group 0} {$group < $follower_fingers} {incr group} {
-    set swap [expr {($group % 4) == 1 || ($group % 4) == 2}]
-    set first_a [expr {$swap ? "XF2" : "XF1"}]
-    set second_a [expr {$swap ? "XF1" : "XF2"}]
-    set first_b [expr {$swap ? "XF4" : "XF3"}]
-    set second_b [expr {$swap ? "XF3" : "XF4"}]
-    if {$group % 2 == 0} {
-        lappend row $first_a $first_b $second_b $second_a
-    } else {
-        lappend row $first_b $first_a $second_a $second_b
-    }
-}
+# A is the rectifier (F1, F2) and B the replica (F3, F4). Pairs of fingers on a shared source run
+# ABBA BAAB, each pair holds one finger of each follower of its side, and the left finger of every
+# pair is turned, so that every follower has its source on the left in two fingers of four.
+set row {XF2 XF1 XF4 XF3 XF3 XF4 XF1 XF2 XF3 XF4 XF1 XF2 XF2 XF1 XF4 XF3}
 set row [list DUMMY {*}$row DUMMY]
+array set side {DUMMY none XF1 a XF2 a XF3 b XF4 b}
+
+# Share the diffusion between neighbours of one side that face with the same terminal
+set row_x {}
+set row_turned {}
+set x 0.0
+set previous ""
+foreach device $row {
+    set turned [expr {$side($device) ne "none" && [llength $row_turned] % 2 == 1}]
+    if {$previous ne ""} {
+        set right [expr {[lindex $row_turned end] ? "source" : "drain"}]
+        set left [expr {$turned ? "drain" : "source"}]
+        if {$side($device) ne "none" && $side($device) eq $side($previous) && $left eq $right} {
+            set x [expr {$x + $follower_shared}]
+        } else {
+            set x [expr {$x + $follower_pitch}]
+        }
+    }
+    lappend row_x $x
+    lappend row_turned $turned
+    set previous $device
+}
+set row_half [expr {$x / 2.0}]
 set row_count [llength $row]
-set row_center [expr {($row_count - 1) / 2.0}]
-set row_half [expr {$row_center * $follower_pitch}]
 
 set y_track(t1) [expr {[gate_y n $device_top $follower_w] - 0.825}]
 set y_track(t2) [expr {$y_track(t1) - $track_pitch}]
-set y_track(ctf) [expr {$y_track(t2) - $track_pitch}]
+set y_track(ct) [expr {$y_track(t2) - $track_pitch}]
 
-array set gate_net {XF1 t1 XF2 t2 XF3 ctf XF4 ctf}
+array set gate_net {XF1 t1 XF2 t2 XF3 ct XF4 ct}
 array set source_net {XF1 rect XF2 rect XF3 reps XF4 reps}
 array set drain_net {XF1 drect XF2 drect XF3 drepl XF4 drepl}
 array set finger_count {}
+set rect_sources {}
 
 for {set index 0} {$index < $row_count} {incr index} {
     set device [lindex $row $index]
-    set x [expr {($index - $row_center) * $follower_pitch}]
+    set x [expr {[lindex $row_x $index] - $row_half}]
     if {$device eq "DUMMY"} {
         set name "XFD_$index"
     } else {
@@ -277,16 +299,29 @@ for {set index 0} {$index < $row_count} {incr index} {
             [expr {max($x, $x + $outward * ($follower_pitch - 0.2))}] -16.0
         continue
     }
-    set xs [source_x $x $follower_l]
-    set xd [drain_x $x $follower_l]
-    vwire m1 $xs $device_top $y_track($source_net($device)) 0.23
-    via1 $xs $y_track($source_net($device))
+    if {[lindex $row_turned $index]} {
+        set xs [drain_x $x $follower_l]
+        set xd [source_x $x $follower_l]
+    } else {
+        set xs [source_x $x $follower_l]
+        set xd [drain_x $x $follower_l]
+    }
+
+    # Take RECT straight up to metal4, other sources and drains up to their tracks
+    if {$source_net($device) eq "rect"} {
+        stack $xs $y_track(rect)
+        lappend rect_sources $xs
+    } else {
+        vwire m1 $xs $device_top $y_track($source_net($device)) 0.23
+        via1 $xs $y_track($source_net($device))
+    }
     vwire m1 $xd $device_top $y_track($drain_net($device)) 0.23
     via1 $xd $y_track($drain_net($device))
     set yg [gate_y n $device_top $follower_w]
     vwire m1 $x $yg $y_track($gate_net($device))
     via1 $x $y_track($gate_net($device))
 }
+set rect_sources [lsort -real $rect_sources]
 
 # Follower body ties, joined to VSS above
 # The strip under the gate tracks has no metal, so that gate and filter wires can cross it.
@@ -302,10 +337,10 @@ tap p [expr {-$row_tap}] [expr {$row_strap - 0.17}] $row_tap [expr {$row_strap +
 # Follower tracks
 set row_left [expr {-$row_half - 0.8}]
 set row_right [expr {$row_half + 0.8}]
-hwire m2 $y_track(rect) $row_left $row_right
+hwire m4 $y_track(rect) [expr {min([lindex $rect_sources 0], [res_x 11]) - 0.17}] [expr {max([lindex $rect_sources end], [res_x 11]) + 0.17}]
 hwire m2 $y_track(t1) $row_left $row_right
 hwire m2 $y_track(t2) $row_left $row_right
-hwire m2 $y_track(ctf) $row_left $row_right
+hwire m2 $y_track(ct) $row_left $row_right
 
 # Sink copy, left of the followers
 set sink_count [expr {$sink_fingers + 2}]
@@ -377,8 +412,8 @@ for {set index 0} {$index < $source_count} {incr index} {
     }
     via1 [source_x $x $source_l] $y_vdd
     set xd [drain_x $x $source_l]
-    vwire m1 $xd $device_top $y_track(vref) 0.23
-    via1 $xd $y_track(vref)
+    vwire m1 $xd $device_top $y_track(vstring) 0.23
+    via1 $xd $y_track(vstring)
     vwire m1 $x [gate_y p $device_top $source_w] $y_track(isrc)
     via1 $x $y_track(isrc)
     lappend source_gates $x
@@ -386,7 +421,7 @@ for {set index 0} {$index < $source_count} {incr index} {
 }
 set source_right [expr {$source_first + ($source_count - 1) * $source_pitch}]
 hwire m2 $y_track(isrc) [expr {[lindex $source_gates 0] - 0.3}] [expr {[lindex $source_gates end] + 0.3}]
-hwire m2 $y_track(vref) [expr {[res_x 22] - 0.3}] [expr {[lindex $source_drains end] + 0.3}]
+hwire m2 $y_track(vstring) [expr {[res_x 22] - 0.3}] [expr {[lindex $source_drains end] + 0.3}]
 
 # Well, its ties and VDD
 set well_right [expr {$source_right + $source_l / 2.0 + 0.29 + 1.6}]
@@ -399,36 +434,51 @@ foreach x [list [expr {$well_left + 0.7}] [expr {$well_right - 0.7}]] {
 }
 hwire m2 $y_vdd [expr {$well_left + 0.4}] [expr {$well_right - 0.4}]
 
-# Replica gate filter, the resistor below the followers and the capacitor beside the array
-set filter_y -27.0
-set filter_x -14.0
-set filter_end [expr {($filter_l - 0.16) / 2.0 + 2.105}]
-place sky130_fd_pr__res_high_po_0p69 XRG $filter_x $filter_y 90 w $filter_w l $filter_l nx 1 guard 0
-set ct_x [expr {$filter_x - $filter_end + 1.05}]
-set ctf_x [expr {$filter_x + $filter_end - 1.05}]
-vwire m1 $ctf_x $filter_y $y_track(ctf)
-via1 $ctf_x $y_track(ctf)
+# Reference filters
+# The resistors lie end to end above the array, XRFT (VTAP to V90) on the left and XRFR
+# (VSTRING to VREF) on the right, and each capacitor sits below the outer end of its resistor.
+set filter_y 8.6
+set filter_head [expr {$filter_l / 2.0 + 1.0}]
+set filter_center [expr {$filter_head + 1.7}]
+place sky130_fd_pr__res_high_po_0p69 XRFT [expr {-$filter_center}] $filter_y 90 w $filter_w l $filter_l nx 1 guard 0
+place sky130_fd_pr__res_high_po_0p69 XRFR $filter_center $filter_y 90 w $filter_w l $filter_l nx 1 guard 0
+set filter_inner [expr {$filter_center - $filter_head}]
+set filter_outer [expr {$filter_center + $filter_head}]
 
 set plate_half [expr {$filter_cap / 2.0 + 0.93}]
 set cap_x [expr {[res_x [expr {$res_slots - 1}]] + $res_w / 2.0 + 2.0 + $plate_half}]
 set cap_y 0.5
-place sky130_fd_pr__cap_mim_m3_1 XCG $cap_x $cap_y 0 w $filter_cap l $filter_cap
+place sky130_fd_pr__cap_mim_m3_1 XCFR $cap_x $cap_y 0 w $filter_cap l $filter_cap
+place sky130_fd_pr__cap_mim_m3_1 XCFT [expr {-$cap_x}] $cap_y h w $filter_cap l $filter_cap
 
-# Take CTF up to the top plate on metal4
-set ctf_via [expr {$ctf_x + 0.6}]
-set ctf_riser [expr {$cap_x - $filter_cap / 2.0 + 2.0}]
-via1 $ctf_via $filter_y
-via2 $ctf_via $filter_y
-via3 $ctf_via $filter_y
-rect m3 [expr {$ctf_via - 0.3}] [expr {$filter_y - 0.3}] [expr {$ctf_via + 0.3}] [expr {$filter_y + 0.3}]
-hwire m4 $filter_y [expr {$ctf_via - 0.2}] [expr {$ctf_riser + 0.5}] 1.0
-vwire m4 $ctf_riser $filter_y [expr {$cap_y - $filter_cap / 2.0 + 2.0}] 1.0
+# Take VSTRING up over the array on metal3
+set x [res_x 22]
+via1 $x $contact_bottom
+via2 $x $contact_bottom
+vwire m3 $x $contact_bottom [expr {$filter_y + 0.15}]
+hwire m3 $filter_y $filter_inner [expr {$x + 0.15}]
+via2 $filter_inner $filter_y
+via1 $filter_inner $filter_y
+
+# Take VTAP across the string top on metal2
+set x [res_x 21]
+via1 $x $contact_top
+hwire m2 $contact_top [expr {-$filter_inner - 0.15}] $x
+vwire m2 [expr {-$filter_inner}] $contact_top $filter_y
+via1 [expr {-$filter_inner}] $filter_y
+
+# Drop VREF and V90 onto the top plates on metal4
+set riser_bottom [expr {$cap_y + $filter_cap / 2.0 - 0.8}]
+foreach x [list [expr {-$filter_outer}] $filter_outer] {
+    stack $x $filter_y
+    vwire m4 $x $filter_y $riser_bottom 1.0
+}
 
 # Guard ring and VSS
-set ring_left [expr {$sink_left - $sink_l / 2.0 - 0.29 - 2.2}]
-set ring_right [expr {$well_right + 2.2}]
-set ring_top 9.0
-set ring_bottom [expr {$filter_y - 2.5}]
+set ring_left [expr {min($sink_left - $sink_l / 2.0 - 0.29 - 2.2, -$cap_x - $plate_half - 1.0)}]
+set ring_right [expr {max($well_right + 2.2, $cap_x + $plate_half + 1.0)}]
+set ring_top [expr {$filter_y + 1.6}]
+set ring_bottom -27.0
 tap p [expr {$ring_left - 0.17}] $ring_bottom [expr {$ring_left + 0.17}] $ring_top
 tap p [expr {$ring_right - 0.17}] $ring_bottom [expr {$ring_right + 0.17}] $ring_top
 tap p $ring_left [expr {$ring_bottom - 0.17}] $ring_right [expr {$ring_bottom + 0.17}]
@@ -441,27 +491,25 @@ hwire m2 $y_sink_vss $ring_left [expr {-$row_tap}]
 via1 $ring_left $y_sink_vss
 via1 [expr {-$row_tap}] $y_sink_vss
 
-# Tie the capacitor's lower plate to the ring
-set plate_edge [expr {$cap_x + 6.93}]
-rect m3 [expr {$plate_edge - 0.5}] [expr {$cap_y - 0.4}] [expr {$plate_edge + 1.8}] [expr {$cap_y + 0.4}]
-via2 [expr {$plate_edge + 1.4}] $cap_y
-hwire m2 $cap_y [expr {$plate_edge + 1.2}] $ring_right
-via1 $ring_right $cap_y
+# Tie the lower plates down to the VSS track
+foreach x [list [expr {-$cap_x}] $cap_x] {
+    vwire m3 $x [expr {$cap_y - $filter_cap / 2.0}] $y_track(vss) 0.6
+    via2 $x $y_track(vss)
+}
 
 # Ports
-set ct_y $filter_y
 port_label T1 metal2 $row_left [expr {$y_track(t1) - 0.15}] [expr {$row_left + 0.3}] [expr {$y_track(t1) + 0.15}] 1
 port_label T2 metal2 $row_left [expr {$y_track(t2) - 0.15}] [expr {$row_left + 0.3}] [expr {$y_track(t2) + 0.15}] 2
-port_label CT metal1 [expr {$ct_x - 0.2}] [expr {$ct_y - 0.2}] [expr {$ct_x + 0.2}] [expr {$ct_y + 0.2}] 3
+port_label CT metal2 $row_left [expr {$y_track(ct) - 0.15}] [expr {$row_left + 0.3}] [expr {$y_track(ct) + 0.15}] 3
 set isrc_x [lindex $source_gates 0]
 port_label ISRC metal2 $isrc_x [expr {$y_track(isrc) - 0.15}] [expr {$isrc_x + 0.3}] [expr {$y_track(isrc) + 0.15}] 4
 set isnk_x [lindex $sink_gates end]
 port_label ISNK metal2 $isnk_x [expr {$y_track(isnk) - 0.15}] [expr {$isnk_x + 0.3}] [expr {$y_track(isnk) + 0.15}] 5
-port_label RECT metal2 [expr {-0.15}] [expr {$y_track(rect) - 0.15}] 0.15 [expr {$y_track(rect) + 0.15}] 6
-set vref_x [expr {[res_x 22] + 1.0}]
-port_label VREF metal2 $vref_x [expr {$y_track(vref) - 0.15}] [expr {$vref_x + 0.3}] [expr {$y_track(vref) + 0.15}] 7
-set v90_x [expr {([res_x 22] + [res_x 21]) / 2.0}]
-port_label V90 metal1 [expr {$v90_x - 0.15}] [expr {$contact_top - 0.15}] [expr {$v90_x + 0.15}] [expr {$contact_top + 0.15}] 8
+set rect_x [expr {([lindex $rect_sources 0] + [lindex $rect_sources end]) / 2.0}]
+port_label RECT metal4 [expr {$rect_x - 0.15}] [expr {$y_track(rect) - 0.15}] [expr {$rect_x + 0.15}] [expr {$y_track(rect) + 0.15}] 6
+set riser_y [expr {($filter_y + $riser_bottom) / 2.0}]
+port_label VREF metal4 [expr {$filter_outer - 0.15}] [expr {$riser_y - 0.15}] [expr {$filter_outer + 0.15}] [expr {$riser_y + 0.15}] 7
+port_label V90 metal4 [expr {-$filter_outer - 0.15}] [expr {$riser_y - 0.15}] [expr {-$filter_outer + 0.15}] [expr {$riser_y + 0.15}] 8
 port_label PD metal2 $x_xhr [expr {$y_track(pd) - 0.15}] [expr {$x_xhr + 0.3}] [expr {$y_track(pd) + 0.15}] 9
 port_label VDD metal2 [expr {$well_right - 1.0}] [expr {$y_vdd - 0.15}] [expr {$well_right - 0.7}] [expr {$y_vdd + 0.15}] 10
 port_label VSS metal1 [expr {$ring_left - 0.15}] [expr {$ring_bottom + 2.0}] [expr {$ring_left + 0.15}] [expr {$ring_bottom + 2.3}] 11
