@@ -324,7 +324,6 @@ for {set index 0} {$index < $row_count} {incr index} {
 set rect_sources [lsort -real $rect_sources]
 
 # Follower body ties, joined to VSS above
-# The strip under the gate tracks has no metal, so that gate and filter wires can cross it.
 set row_tap [expr {$row_half + $follower_pitch - 0.2}]
 set row_strap [expr {[gate_y n $device_top $follower_w] - 3.3}]
 foreach x [list [expr {-$row_tap}] $row_tap] {
