@@ -15,13 +15,27 @@ CB1 T1 VSS 0.3p
 CB2 T2 VSS 0.306p
 .ends tank
 
-* 10 uA from a 1.2 V reference across the kit's high-resistance poly, on a
-* supply of its own so that the macro's supply current leaves it out
-.subckt iset_source ISET BG VSS
-XRREF BG SENSE VSS sky130_fd_pr__res_high_po W=1.41 L=520.5
-VSENSE SENSE VSS 0
+* Host setting-current source. 10 uA comes from a 1.2 V reference across the
+* kit's high-resistance poly and leaves through a PMOS mirror on a supply of its
+* own, so that the macro's supply current leaves it out. The host drives ISET
+* from start to stop (seconds) and otherwise holds its mirror off.
+.subckt iset_source ISET BG VSS start=-1 stop=1
 VOWN OWN VSS 1.8
-FOUT OWN ISET VSENSE 1
-ROUT ISET VSS 10Meg
-COUT ISET VSS 0.2p
+
+* host enable, 1 ns edges
+BRUN RUN VSS V = min(max((time - {start}) / 1n, 0), 1) * min(max(({stop} - time) / 1n, 0), 1)
+
+* reference current
+BREF TOP VSS V = v(BG, VSS) * v(RUN, VSS)
+XRREF TOP SENSE VSS sky130_fd_pr__res_high_po W=1.41 L=520.5
+VSENSE SENSE VSS 0
+FREF GATE VSS VSENSE 1
+
+* mirror, gate pulled to its supply while stopped
+XDIODE GATE GATE OWN OWN sky130_fd_pr__pfet_01v8 L=2 W=20 nf=2 ad=2.9 as=5.8 pd=23 ps=46
+XCOPY ISET GATE OWN OWN sky130_fd_pr__pfet_01v8 L=2 W=20 nf=2 ad=2.9 as=5.8 pd=23 ps=46
+BOFF OWN GATE I = (1 - v(RUN, VSS)) * v(OWN, GATE) / 10k
+
+* route to the pin
+CROUTE ISET VSS 0.3p
 .ends iset_source

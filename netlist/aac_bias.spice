@@ -1,33 +1,131 @@
-* aac_bias reference, park level and mirrors
+* aac_bias reference, park level, mirrors and release precharge
 
-.subckt aac_bias ISET PD PDB PARK IAMP ICMP ISRC ISNK VDD VSS
+.subckt aac_bias ISET PD PDB HOLD RUN COMPR COMP PARK VTAIL IAMP ICMP ISRC ISNK VDD VSS
 
-* power-down inverter
-XIP PDB PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ drives the core switch gate in a few ns
-XIN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ inverter pull-down
+* run enable
+* Logic gates are L = 0.5 um, because at L = 0.15 um each off device leaks 50 to 100 nA at fast_hot in power-down.
+XRUNP RUN PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XRUNN RUN PD VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2
+
+* pin block
+* The pin rests at the host supply, above VDD at slow_cold, when ISET is left flowing, so an NMOS blocks it.
+XBLK ISET RUN IREF VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=10.6 ps=21.2 $ lvt passes 10 uA with the source at 0.77 V and the gate at 1.62 V, L of 0.5 for the blocked leakage
 
 * ISET diode and tail replica
-XMR DREP ISET VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=16 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ tail W/L over 60, so PARK starts the tail near half its Q = 10 current and a Q of 20 tank stays below 1.98 V, W L of 128 um2 for the I_SET mirrors
-XMRS ISET VDD DREP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2 $ replica of the core switch, always on
+XMR DREP IREF VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=16 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ tail W/L over 60, so PARK starts the tail near half its Q = 10 current and a Q of 20 tank stays below 1.98 V, W L of 128 um2 for the I_SET mirrors
+XMRS IREF VDD DREP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2 $ replica of the core switch, always on
 
 * park level
-XRP ISET PARK VSS sky130_fd_pr__res_high_po W=1 L=60 $ 20 kohm, filters the pin into the parked tail gate
+XRP IREF PARKR VSS sky130_fd_pr__res_high_po W=0.69 L=40 $ about 20 kohm, filters the reference into the parked tail gate
 
 * amplifier and comparator bias sinks
-XMA SA ISET VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=3.2 nf=1 ad=0.93 as=0.93 pd=7 ps=7 $ one fifth of ISET, 2 uA
-XMAS IAMP PDB SA VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2 $ off in power-down
-XMC SC ISET VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=3.2 nf=1 ad=0.93 as=0.93 pd=7 ps=7 $ one fifth of ISET, 2 uA
-XMCS ICMP PDB SC VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2 $ off in power-down
+XMA SA IREF VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=3.2 nf=1 ad=0.93 as=0.93 pd=7 ps=7 $ one fifth of ISET, 2 uA
+XMAS IAMP PDB SA VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2 $ off until the precharge ends
+XMC SC IREF VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=3.2 nf=1 ad=0.93 as=0.93 pd=7 ps=7 $ one fifth of ISET, 2 uA
+XMCS ICMP RUN SC VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2 $ on from PD falling, COMP is held instead
+
+* comparator bias boost
+* Two sink units bring the comparator's bias gates down from VDD within the precharge, so that it has settled low before COMP is let through.
+XCB BCB IREF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=7.2 nf=2 ad=1.04 as=1.04 pd=8.9 ps=8.9 $ two sink units, 20 uA
+XCBS ICMP PRE BCB VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * setting current source line
-XMI SI ISET VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=16 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ matches the ISET diode, 10 uA
-XMIS ISRC PDB SI VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2 $ matches the replica switch
+XMI SI IREF VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=16 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ matches the ISET diode, 10 uA
+XMIS ISRC RUN SI VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2 $ matches the replica switch
 XPD ISRC ISRC VDD VDD sky130_fd_pr__pfet_01v8 L=3 W=30 nf=3 ad=4.35 as=4.35 pd=35 ps=35 $ diode for the detector source, W/L of 10 leaves the NMOS copy saturated at slow_cold, W L of 90 um2
-XPU ISRC PDB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2 $ holds the source line off in power-down
+XPU ISRC RUN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2 $ holds the source line off in power-down
 
 * setting current sink line
 XPK ISNK ISRC VDD VDD sky130_fd_pr__pfet_01v8 L=3 W=30 nf=3 ad=4.35 as=4.35 pd=35 ps=35 $ copy of the source diode, 10 uA
 XND ISNK ISNK VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=40 nf=4 ad=5.8 as=5.8 pd=44 ps=44 $ diode for the detector sink, low saturation voltage, long L against the drain-voltage difference
 XNK ISNK PD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2 $ holds the sink line off in power-down
+
+* precharge enable and latch
+* DONE is set once every sense node agrees and is cleared only by PD, so the core starting cannot reopen the precharge.
+XPREP1 PREA PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XPREP2 PRE DONE PREA VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XPREN1 PRE PD VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2
+XPREN2 PRE DONE VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2
+XPRBP PREB PRE VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XPRBN PREB PRE VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2
+XDNP1 DONEA PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XDNP2 DONE DONEB DONEA VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XDNN1 DONE PD VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2
+XDNN2 DONE DONEB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2
+XDBP1 DONEBA SET VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XDBP2 DONEB DONE DONEBA VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XDBN1 DONEB SET VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2
+XDBN2 DONEB DONE VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2
+
+* core switch and hold drivers
+XHLP HOLD DONE VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XHLN HOLD DONE VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2
+XIP PDB HOLD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ drives the core switch gate in a few ns, L of 0.5 for the power-down leakage
+XIN PDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ inverter pull-down
+
+* comparator output held until the precharge ends
+* The comparator runs from PD falling, so its own start-up pulse falls inside the precharge and is masked here.
+XCHP1 COMPN COMPR VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XCHP2 COMPN DONE VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XCHN1 COMPN COMPR COMPA VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XCHN2 COMPA DONE VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XCOP COMP COMPN VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XCON COMP COMPN VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2
+
+* all senses agree
+XSTP1 SETA SK VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1.5 nf=1 ad=0.44 as=0.44 pd=3.6 ps=3.6
+XSTP2 SETC SV SETA VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1.5 nf=1 ad=0.44 as=0.44 pd=3.6 ps=3.6
+XSTP3 SET SSB SETC VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1.5 nf=1 ad=0.44 as=0.44 pd=3.6 ps=3.6
+XSTN1 SET SK VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2
+XSTN2 SET SV VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2
+XSTN3 SET SSB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2
+
+* source line boost
+* Each unit pairs a sink copy of IREF with a diode on ISRC, so the line settles at its own level, only faster.
+* Every boost switch sits at the drain, because a source rail left floating after the precharge kicks the gates through their channel capacitance.
+XBSN BSN IREF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=28.8 nf=8 ad=4.18 as=4.18 pd=34 ps=34 $ eight sink units of L 1, W 3.6 matches the ISET diode within 8 mV and keeps IREF light
+XBSNS ISRC PRE BSN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XBSP BSP ISRC VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=60 nf=8 ad=8.7 as=8.7 pd=65.2 ps=65.2 $ eight diode units of L 1, W 7.5 matches the source diode within 3 mV and keeps ISRC light
+XBSPS BSP PRE ISRC VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+
+* sink line boost
+XBKP BKP ISRC VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=30 nf=4 ad=4.35 as=4.35 pd=32.9 ps=32.9 $ four source units
+XBKPS ISNK PREB BKP VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XBKN BKN ISNK VSS VSS sky130_fd_pr__nfet_01v8 L=1.5 W=84 nf=4 ad=12.18 as=12.18 pd=86.9 ps=86.9 $ four diode units of L 1.5, W 21 matches the sink diode within 8 mV
+XBKNS ISNK PRE BKN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.6 ps=6.6 $ lvt for the gate drive with ISNK at 0.68 V
+
+* tail gate boost
+* The diode units are the source line's sink units, so VTAIL settles at IREF whatever the unit length does.
+XBVP BVP ISRC VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=45 nf=6 ad=6.52 as=6.52 pd=49.1 ps=49.1 $ six source units
+XBVPS VTAIL PREB BVP VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XBVN BVN VTAIL VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=21.6 nf=6 ad=3.13 as=3.13 pd=25.7 ps=25.7 $ six diode units like the source line sinks
+XBVNS VTAIL PRE BVN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.6 ps=6.6 $ lvt for the gate drive with VTAIL at 0.76 V
+
+* park level held apart
+* PARK leaves IREF during the precharge because the tail gate would otherwise draw the pin current through the park resistor.
+XPRK PARKR PREB PARK VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ no DC current, lvt for the gate drive at slow_cold
+
+* source line sense, high once ISRC carries its share
+XSSP SSA ISRC VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=7.5 nf=1 ad=2.17 as=2.17 pd=16.2 ps=16.2 $ one source unit
+XSSPS SS PREB SSA VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XSSN SSC IREF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=3.1 nf=1 ad=0.9 as=0.9 pd=7.4 ps=7.4 $ 0.85 of a sink unit sets the trip
+XSSNS SS PRE SSC VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2
+XSSR SS PREB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2 $ reads not ready outside the precharge
+XSBP SSB SS VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XSBN SSB SS VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2
+
+* sense rails of the sink line and tail gate senses
+XSRP PSEN PREB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XSRN NSEN PRE VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+
+* sink line sense, low once ISNK catches up
+XSKP SK ISRC PSEN VDD sky130_fd_pr__pfet_01v8 L=1 W=6.4 nf=1 ad=1.86 as=1.86 pd=14 ps=14 $ 0.85 of a source unit sets the trip
+XSKN SK ISNK NSEN VSS sky130_fd_pr__nfet_01v8 L=1.5 W=21 nf=1 ad=6.09 as=6.09 pd=43.2 ps=43.2 $ one sink diode unit
+XSKR SK PRE VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2 $ reads not ready outside the precharge
+
+* tail gate sense, low once VTAIL catches up
+XSVP SV ISRC PSEN VDD sky130_fd_pr__pfet_01v8 L=1 W=6.4 nf=1 ad=1.86 as=1.86 pd=14 ps=14 $ 0.85 of a source unit sets the trip
+XSVN SV VTAIL NSEN VSS sky130_fd_pr__nfet_01v8 L=1 W=3.6 nf=1 ad=1.04 as=1.04 pd=8.4 ps=8.4 $ one tail diode unit
+XSVR SV PRE VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2 $ reads not ready outside the precharge
 
 .ends aac_bias

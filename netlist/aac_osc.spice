@@ -6,9 +6,9 @@
 Xcore T1 T2 CT VTAIL PDB VDD VSS aac_core
 Xdetect T1 T2 CT ISRC ISNK RECT VREF V90 PD VDD VSS aac_detect
 Xlpf RECT VDET VSS aac_lpf
-Xamp VREF VDET VTAIL PARK IAMP PD PDB VDD VSS aac_amp
-Xcmp VDET V90 COMP ICMP PD PDB VDD VSS aac_cmp
-Xbias ISET PD PDB PARK IAMP ICMP ISRC ISNK VDD VSS aac_bias
+Xamp VREF VDET VTAIL PARK IAMP HOLD PDB VDD VSS aac_amp
+Xcmp VDET V90 COMPR ICMP PD RUN VDD VSS aac_cmp
+Xbias ISET PD PDB HOLD RUN COMPR COMP PARK VTAIL IAMP ICMP ISRC ISNK VDD VSS aac_bias
 
 * wire loads of aac_core
 CW_T1 T1 VSS 20f
@@ -32,6 +32,7 @@ CW_COMP COMP VSS 3f
 
 * wire loads of aac_bias
 CW_PDB PDB VSS 10f
+CW_HOLD HOLD VSS 5f
 CW_PARK PARK VSS 5f
 CW_ISRC ISRC VSS 5f
 CW_ISNK ISNK VSS 5f
