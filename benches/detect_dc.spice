@@ -18,9 +18,12 @@ VMEAS vdd vddc 0
 Xcore t1 t2 ct vtail pdb vddc 0 aac_core
 Xdetect t1 t2 ct isrc isnk rect vref v90 pd vdd 0 aac_detect
 Xlpf rect vdet 0 aac_lpf
-Xbias iset pd pdb park iamp icmp isrc isnk vdd 0 aac_bias
+Xbias iset pd pdb hold run 0 comp park park iamp icmp isrc isnk vdd 0 aac_bias
 VIAMP vdd iamp 0
 VICMP vdd icmp 0
+
+* start the precharge latch in its running state, which DC alone leaves open
+.nodeset v(xbias.done)={vdd} v(xbias.doneb)=0 v(xbias.pre)=0
 
 .dc VTAIL 0.5 1.1 0.002
 .meas dc vtail_q10_v find v(vtail) when i(VMEAS)=0.65m

@@ -2,18 +2,26 @@
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include macro.spice
-.param vdd=1.8 tank_q=10
+.param vdd=1.8 tank_q=10 host=0
+
+* host cases
+* 0: ISET left flowing, PD released at 50 ns
+* 1: ISET stopped in power-down and restarted as PD falls at 50 ns
+* 2: released at 50 ns, PD high again from 1.2 us to 2.2 us with ISET flowing
+.param iset_start={host == 1 ? 50n : -1}
+.param pulse={host == 2 ? vdd : 0}
+.param tstop={host == 2 ? 4u : 3u}
 
 * supplies and setting current
 VDD vdd 0 {vdd}
 VBG bg 0 1.2
-Xiset iset bg 0 iset_source
+Xiset iset bg 0 iset_source start={iset_start}
 
 * tank
 Xtank t1 t2 ct 0 tank
 
-* power-down released at 50 ns, clock from 5 ns
-VPD pdsrc 0 PWL(0 {vdd} 50n {vdd} 50.1n 0)
+* power-down and clock from 5 ns
+VPD pdsrc 0 PWL(0 {vdd} 50n {vdd} 50.1n 0 1.2u 0 1.2001u {pulse} 2.2u {pulse} 2.2001u 0)
 RPD pdsrc pd 50
 VCLK clksrc 0 PULSE(0 {vdd} 5n 100p 100p 9.9n 20n)
 RCLK clksrc clk 50
@@ -22,8 +30,8 @@ Xdut t1 t2 ct iset pd clk ready vdd 0 aac_osc
 CREADY ready 0 5f
 
 .save v(t1) v(t2) v(ready) v(pd) i(VDD)
-.tran 20p 3u
-.meas tran supply_a avg i(VDD) from=2.5u to=3u
+.tran 20p {tstop}
+.meas tran supply_a avg i(VDD) from={tstop - 0.5u} to={tstop}
 .meas tran power_mw param='-supply_a*vdd*1000'
 
 .control

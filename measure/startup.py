@@ -6,31 +6,36 @@ from measure.waveform import (MeasureError, crossings, data_dir, envelope, frequ
                               read_table, report, run, supply, swing)
 
 
-def ready_time(table, vdd):
-    """PD falling and the first READY rise after it, or None with the reason."""
-    half = vdd / 2
-    release = crossings(table["time"], table["pd"], half, -1)
-    if len(release) == 0:
+def last_release(table, vdd):
+    """Time of the last PD fall through VDD/2, or None."""
+    falls = crossings(table["time"], table["pd"], vdd / 2, -1)
+    return falls[-1] if len(falls) else None
+
+
+def ready_time(table, vdd, release):
+    """The first READY rise after the release, or None with the reason."""
+    if release is None:
         return None, "PD never falls through VDD/2, so READY is not measured"
-    rises = crossings(table["time"], table["ready"], half, +1)
-    rises = rises[rises > release[0]]
+    rises = crossings(table["time"], table["ready"], vdd / 2, +1)
+    rises = rises[rises > release]
     if len(rises) == 0:
         return None, "READY never rises after PD falls"
-    return (release[0], rises[0]), ""
+    return rises[0], ""
 
 
 def measure(table, vdd):
     time, diff = table["time"], table["diff"]
     figures = {"swing_v": swing(time, diff), "freq_mhz": frequency(time, diff) / 1e6}
 
-    # take the largest differential excursion, which the pair's gate oxide sees
-    figures["peak_diff_v"] = float(np.max(np.abs(diff)))
-    edges, reason = ready_time(table, vdd)
-    if edges is None:
+    # take the largest differential excursion after the last release
+    release = last_release(table, vdd)
+    after = time >= release if release is not None else np.full(len(time), True)
+    figures["peak_diff_v"] = float(np.max(np.abs(diff[after])))
+    ready, reason = ready_time(table, vdd, release)
+    if ready is None:
         return figures, reason
 
     # compare the envelope at READY with the settled swing
-    release, ready = edges
     peak_time, peak_height = envelope(time, diff)
     if len(peak_time) < 2 or not peak_time[0] <= ready <= peak_time[-1]:
         raise MeasureError("no envelope around the READY edge")

@@ -165,6 +165,34 @@ def test_startup_without_ready(tmp_path):
     assert "READY never rises" in result.stdout
 
 
+@pytest.mark.parametrize("falls", [(0.1e-6, 0.6e-6, 0.9e-6), (0.2e-6, 0.3e-6, 1.0e-6)])
+def test_startup_counts_from_last_release(tmp_path, falls):
+    first, rise, last = falls
+    time = irregular_time(2.6e-6, seed=7)
+
+    # PD falls, rises and falls again over 1 ns edges
+    pd = VDD * (1 - np.clip((time - first) / 1e-9, 0, 1) + np.clip((time - rise) / 1e-9, 0, 1)
+                - np.clip((time - last) / 1e-9, 0, 1))
+
+    # a 1.5 V envelope before the second release, 0.8 V after it
+    amplitude = np.where(time < rise, 1.5, 0.0)
+    amplitude = np.where(time > last, 0.8 * (1 - np.exp(-(time - last) / 0.2e-6)), amplitude)
+    diff = amplitude * np.sin(2 * np.pi * FREQ * time)
+
+    # READY high in the first run, then 0.9 us after the last release
+    ready = np.where((time > first + 0.05e-6) & (time < rise), VDD, 0.0)
+    ready = np.maximum(ready, VDD * np.clip((time - last - 0.9e-6) / 10e-9, 0, 1))
+    write_table(tmp_path / "startup.dat", {"time": time, "diff": diff, "ready": ready, "pd": pd})
+
+    print(f"checking release at {last * 1e6:.1f} us after a first one at {first * 1e6:.1f} us")
+    result = run_module("startup", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["ready_us"] == pytest.approx(0.9 + 0.005 - 0.0005, abs=1e-3)
+    assert values["peak_diff_v"] == pytest.approx(0.8 * (1 - np.exp(-(2.6e-6 - last) / 0.2e-6)),
+                                                  rel=5e-3)
+
+
 @pytest.mark.parametrize("sign", [1, -1])
 def test_startup_peak_excursion(tmp_path, sign):
     # overshoot to 1.3 V at 0.3 us on one polarity, settling to 0.8 V
