@@ -7,10 +7,10 @@
 * host cases
 * 0: ISET left flowing, PD released at 50 ns
 * 1: ISET stopped in power-down and restarted as PD falls at 50 ns
-* 2: released at 50 ns, PD high again from 1.2 us to 2.2 us with ISET flowing
+* 2: released at 50 ns, PD high again from 1 us to 2 us with ISET flowing
 .param iset_start={host == 1 ? 50n : -1}
 .param pulse={host == 2 ? vdd : 0}
-.param tstop={host == 2 ? 4u : 3u}
+.param tstop={host == 2 ? 3.5u : 2.5u}
 
 * supplies and setting current
 VDD vdd 0 {vdd}
@@ -21,7 +21,7 @@ Xiset iset bg 0 iset_source start={iset_start}
 Xtank t1 t2 ct 0 tank
 
 * power-down and clock from 5 ns
-VPD pdsrc 0 PWL(0 {vdd} 50n {vdd} 50.1n 0 1.2u 0 1.2001u {pulse} 2.2u {pulse} 2.2001u 0)
+VPD pdsrc 0 PWL(0 {vdd} 50n {vdd} 50.1n 0 1u 0 1.0001u {pulse} 2u {pulse} 2.0001u 0)
 RPD pdsrc pd 50
 VCLK clksrc 0 PULSE(0 {vdd} 5n 100p 100p 9.9n 20n)
 RCLK clksrc clk 50
