@@ -9,3 +9,4 @@
 .include ../netlist/ready_qual.spice
 .include ../netlist/aac_osc.spice
 .include tank.spice
+.include package.spice

@@ -3,11 +3,11 @@
 * Centre-tapped tank. Each half is 120 nH / (2 (1 + k)) so that the pair makes
 * 120 nH between T1 and T2. The floating capacitor is what is left of 3.1 pF
 * after the board capacitance and the macro's pin capacitance at tt.
-.subckt tank T1 T2 CT VSS q={tank_q}
+.subckt tank T1 T2 CT VSS q={tank_q} cf=2.91p
 L1 T1 CT 31.579n
 L2 CT T2 31.579n
 K12 L1 L2 0.9
-CF T1 T2 2.91p
+CF T1 T2 {cf}
 RP T1 T2 {q*2*3.14159265*260e6*120e-9}
 
 * board capacitance, 2% apart so that release starts the tank

@@ -33,7 +33,7 @@ def supply():
     return vdd
 
 
-def read_table(path, columns):
+def read_table(path, columns, scale="time"):
     """Read a wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     if not path.is_file():
@@ -44,8 +44,8 @@ def read_table(path, columns):
 
     # map header names to columns
     names = [name.lower() for name in lines[0].split()]
-    if names[0] != "time":
-        raise MeasureError(f"{path}: first column is {names[0]!r}, not time")
+    if names[0] != scale:
+        raise MeasureError(f"{path}: first column is {names[0]!r}, not {scale}")
     missing = [name for name in columns if name.lower() not in names]
     if missing:
         raise MeasureError(f"{path}: missing column {', '.join(missing)}")
@@ -73,11 +73,11 @@ def read_table(path, columns):
     step = np.diff(time)
     if np.any(step < 0):
         row = int(np.argmax(step < 0)) + 3
-        raise MeasureError(f"{path}:{row}: time goes backwards")
+        raise MeasureError(f"{path}:{row}: {scale} goes backwards")
 
     # drop repeated time points, keeping the later sample
     keep = np.append(step > 0, True)
-    table = {"time": time[keep]}
+    table = {scale: time[keep]}
     for name in columns:
         table[name] = data[keep, names.index(name.lower())]
     return table

@@ -16,7 +16,8 @@ XM3 MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 AD=1.16 AS=1.16 P
 XM4 OUT MIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  $ matched to XM3
 
 * compensation
-XCC OUT VSS sky130_fd_pr__cap_mim_m3_1 W=36 L=36  $ adds 2.6 pF to the 0.9 pF tail gate so gm over C_out is near 3.9e6 1/s
+XCC ZERO VSS sky130_fd_pr__cap_mim_m3_1 W=40 L=40  $ 3.2 pF with the tail gate puts the loop crossover near 1.2 MHz at Q = 10 and tt
+XRZ OUT ZERO VSS sky130_fd_pr__res_high_po W=1.41 L=10  $ 2.6 kohm, zero near 19 MHz adds about 6 degrees at the Q = 20 crossover at slow_cold
 
 * power-down switches
 XMS1 IBIAS PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58  $ pulls the bias gate to VDD, minimum size
