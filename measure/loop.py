@@ -92,6 +92,22 @@ def margin(frequency, loop):
     return crossover, 180 + np.degrees(at_crossover)
 
 
+def filter_poles(frequency, response):
+    """Poles of 1 / (1 + a s + b s^2) fitted to the filter well below them, lowest first."""
+    band = (frequency >= 1e5) & (frequency <= 3e6)
+    if np.count_nonzero(band) < 3:
+        raise MeasureError("too few filter points between 100 kHz and 3 MHz")
+    s = 2j * np.pi * frequency[band]
+    excess = 1 / response[band] - 1
+    basis = np.column_stack([s, s * s])
+    rows = np.vstack([basis.real, basis.imag])
+    (first, second), *_ = np.linalg.lstsq(rows, np.concatenate([excess.real, excess.imag]), rcond=None)
+    roots = np.roots([second, first, 1])
+    if np.any(np.abs(roots.imag) > 1e-3 * np.abs(roots)) or np.any(roots.real >= 0):
+        raise MeasureError("filter response is not two real poles")
+    return np.sort(np.abs(roots)) / (2 * np.pi)
+
+
 def measure(tran, ac):
     figures = plant(tran)
     if figures["env_gain"] <= 0 or figures["detector_slope"] <= 0 or figures["env_tau_ns"] <= 0:
@@ -103,6 +119,7 @@ def measure(tran, ac):
     figures["loop_dc_gain_db"] = 20 * np.log10(np.abs(loop[0]))
     figures["crossover_mhz"] = crossover / 1e6
     figures["phase_margin_deg"] = phase_margin
+    figures["filter_pole_mhz"] = filter_poles(ac["frequency"], filter_response)[0] / 1e6
     return figures
 
 

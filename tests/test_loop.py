@@ -114,6 +114,22 @@ def test_loop_gain_uses_every_stage():
     assert np.degrees(np.angle(gain[1])) == pytest.approx(-45, abs=0.5)
 
 
+@pytest.mark.parametrize("first, second", [(22e6, 59e6), (59e6, 22e6), (30e6, 150e6)])
+def test_filter_poles(first, second):
+    frequency = np.logspace(2, 9, 281)
+    response = 1 / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
+    poles = loop.filter_poles(frequency, response)
+    assert poles[0] == pytest.approx(min(first, second), rel=0.01)
+    assert poles[1] == pytest.approx(max(first, second), rel=0.01)
+
+
+def test_filter_poles_reject_a_resonance():
+    frequency = np.logspace(2, 9, 281)
+    s = 1j * frequency / 30e6
+    with pytest.raises(MeasureError, match="real poles"):
+        loop.filter_poles(frequency, 1 / (1 + 0.2 * s + s * s))
+
+
 # whole command
 
 def ac_case(dc_gain=300, first=5e3):
@@ -138,6 +154,7 @@ def test_command_prints_margin(tmp_path):
     values = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     assert 30 < float(values["phase_margin_deg"]) < 90
     assert float(values["crossover_mhz"]) > 0.1
+    assert float(values["filter_pole_mhz"]) == pytest.approx(50, rel=0.02)
 
 
 @pytest.mark.parametrize("fault", ["missing", "column", "garbled"])
