@@ -17,8 +17,9 @@ VDD vdd 0 {vdd}
 VBG bg 0 1.2
 Xiset iset bg 0 iset_source start={iset_start}
 
-* tank
-Xtank t1 t2 ct 0 tank
+* tank, bare or behind bond wires and pads
+.param package=0
+Xtank t1 t2 ct 0 packaged_tank pkg={package}
 
 * power-down and clock from 5 ns
 VPD pdsrc 0 PWL(0 {vdd} 50n {vdd} 50.1n 0 1u 0 1.0001u {pulse} 2u {pulse} 2.0001u 0)
@@ -29,10 +30,21 @@ RCLK clksrc clk 50
 Xdut t1 t2 ct iset pd clk ready vdd 0 aac_osc
 CREADY ready 0 5f
 
-.save v(t1) v(t2) v(ready) v(pd) v(xdut.comp) i(VDD)
+.save v(t1) v(t2) v(ready) v(pd) v(xdut.comp) i(VDD) v(xtank.k1) v(xtank.k2)
+.save v(xdut.xanalog.vdet) v(xdut.xanalog.vref) v(xdut.xanalog.v90)
 .tran 20p {tstop}
 .meas tran supply_a avg i(VDD) from={tstop - 0.5u} to={tstop}
 .meas tran power_mw param='-supply_a*vdd*1000'
+
+* tank's own swing and the 2f ripple over the last 50 cycles
+.meas tran tank_pp pp par('v(xtank.k1)-v(xtank.k2)') from={tstop - 0.192u} to={tstop}
+.meas tran vdet_pp pp v(xdut.xanalog.vdet) from={tstop - 0.192u} to={tstop}
+.meas tran vref_pp pp v(xdut.xanalog.vref) from={tstop - 0.192u} to={tstop}
+.meas tran v90_pp pp v(xdut.xanalog.v90) from={tstop - 0.192u} to={tstop}
+.meas tran tank_swing_v param='tank_pp/2'
+.meas tran vdet_ripple_mv param='vdet_pp*1000'
+.meas tran vref_ripple_mv param='vref_pp*1000'
+.meas tran v90_ripple_mv param='v90_pp*1000'
 
 .control
 set wr_singlescale
