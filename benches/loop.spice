@@ -47,6 +47,10 @@ VKICK kick 0 PWL(0 0 1u 0 1.0001u 1 1.0011u 1 1.0012u 0)
 GKICK 0 vtail kick 0 4u
 
 * Amplifier and filter in AC at the levels found above
+* measure.loop closes the loop with a one-pole envelope whose gain and time
+* constant come from the kick, and with the slope of VDET - VREF on the swing,
+* because VREF follows CT and so the swing too. RECT is driven here by an ideal
+* source, so the followers' own output resistance is left out of the filter.
 
 * measured amplifier, held at the settled VTAIL by a slow servo on INN
 Xiset_ac iset_ac bg 0 iset_source
