@@ -36,16 +36,6 @@ CREADY ready 0 5f
 .meas tran supply_a avg i(VDD) from={tstop - 0.5u} to={tstop}
 .meas tran power_mw param='-supply_a*vdd*1000'
 
-* tank's own swing and the 2f ripple over the last 50 cycles
-.meas tran tank_pp pp par('v(xtank.k1)-v(xtank.k2)') from={tstop - 0.192u} to={tstop}
-.meas tran vdet_pp pp v(xdut.xanalog.vdet) from={tstop - 0.192u} to={tstop}
-.meas tran vref_pp pp v(xdut.xanalog.vref) from={tstop - 0.192u} to={tstop}
-.meas tran v90_pp pp v(xdut.xanalog.v90) from={tstop - 0.192u} to={tstop}
-.meas tran tank_swing_v param='tank_pp/2'
-.meas tran vdet_ripple_mv param='vdet_pp*1000'
-.meas tran vref_ripple_mv param='vref_pp*1000'
-.meas tran v90_ripple_mv param='v90_pp*1000'
-
 .control
 set wr_singlescale
 set wr_vecnames
@@ -55,6 +45,20 @@ let ready = v(ready)
 let pd = v(pd)
 let comp = v(xdut.comp)
 wrdata startup.dat diff ready pd comp
+
+* measure the tank's own swing and the 2f ripple over the last 50 cycles
+let t_end = time[length(time) - 1]
+let t_from = t_end - 0.192u
+let tank = v(xtank.k1) - v(xtank.k2)
+meas tran tank_pp pp tank from=$&t_from to=$&t_end
+meas tran vdet_pp pp v(xdut.xanalog.vdet) from=$&t_from to=$&t_end
+meas tran vref_pp pp v(xdut.xanalog.vref) from=$&t_from to=$&t_end
+meas tran v90_pp pp v(xdut.xanalog.v90) from=$&t_from to=$&t_end
+let tank_swing_v = tank_pp / 2
+let vdet_ripple_mv = vdet_pp * 1000
+let vref_ripple_mv = vref_pp * 1000
+let v90_ripple_mv = v90_pp * 1000
+print tank_swing_v vdet_ripple_mv vref_ripple_mv v90_ripple_mv
 quit
 .endc
 
