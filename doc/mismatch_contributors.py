@@ -31,7 +31,8 @@ GROUPS = {
     "amplifier input pair": ("aac_amp", r"XM[12]"),
     "amplifier mirror load": ("aac_amp", r"XM[34]"),
     "amplifier bias and tail": ("aac_amp", r"XM(B|T\d)"),
-    "all devices": (None, None),
+    "host mirror of the testbench": ("tank", r"X.*"),
+    "all devices of the macro": (None, None),
 }
 
 
@@ -69,7 +70,8 @@ def quiet_wrappers():
 
 def quieted(block, keep):
     """A block's netlist with every device outside the pattern keep moved to a quiet wrapper."""
-    text = (ROOT / "netlist" / f"{block}.spice").read_text()
+    folder = "benches" if block == "tank" else "netlist"
+    text = (ROOT / folder / f"{block}.spice").read_text()
     out = []
     for line in text.splitlines():
         fields = line.split()
@@ -80,17 +82,23 @@ def quieted(block, keep):
     return "\n".join(out)
 
 
+def bias_instance():
+    """aac_bias wired by port name, its VTAIL on the servoed amplifier's output."""
+    text = (ROOT / "netlist/aac_bias.spice").read_text()
+    ports = re.search(r"^\.subckt\s+aac_bias\s+(.*)$", text, re.M | re.I).group(1).split()
+    nodes = {"VTAIL": "out", "VSS": "0", "COMPR": "0"}
+    return "Xbias " + " ".join(nodes.get(port.upper(), port.lower()) for port in ports) + " aac_bias"
+
+
 def deck(seed, group):
     """Detector, bias and a servoed amplifier at zero swing."""
     block, keep = GROUPS[group]
     parts = [f"* mismatch contributors, seed {seed}", kit_header(seed), quiet_wrappers()]
-    for name in BLOCKS:
-        if group == "all devices" or name == block:
-            parts.append(quieted(name, keep if name == block else None) if block else
-                         (ROOT / "netlist" / f"{name}.spice").read_text())
+    for name in BLOCKS + ["tank"]:
+        if block is None and name != "tank":
+            parts.append((ROOT / "netlist" / f"{name}.spice").read_text())
         else:
-            parts.append(quieted(name, None))
-    parts.append((ROOT / "benches/tank.spice").read_text())
+            parts.append(quieted(name, keep if name == block else None))
     parts.append("""
 * zero swing at the regulated common mode, setting current from the host source
 VDD vdd 0 1.8
@@ -99,16 +107,24 @@ VPD pd 0 0
 VBG bg 0 1.2
 Xiset iset bg 0 iset_source
 Xdet ct ct ct isrc isnk rect vref v90 pd vdd 0 aac_detect
-Xbias iset pd pdb park iamp icmp isrc isnk vdd 0 aac_bias
+""" + bias_instance() + """
 VICMP vdd icmp 0
 
 * servo the amplifier's output to the tail gate level to read its offset
-Xamp vref inn out park iamp pd pdb vdd 0 aac_amp
+Xamp vref inn out park iamp hold pdb vdd 0 aac_amp
 VLEVEL level 0 0.75
 EERROR inn vref out level 1
+
+* let the release precharge finish before reading the levels
 .control
-op
-print v(vref)-v(xdet.reps) v(rect)-v(xdet.reps) v(inn)-v(vref)
+tran 2n 1.5u
+let setting_v = v(vref) - v(xdet.reps)
+let offset_v = v(rect) - v(xdet.reps)
+let amplifier_v = v(inn) - v(vref)
+meas tran setting find setting_v at=1.45u
+meas tran offset find offset_v at=1.45u
+meas tran amplifier find amplifier_v at=1.45u
+print setting offset amplifier
 quit
 .endc
 .end
@@ -124,7 +140,7 @@ def run_one(seed, group, folder):
     path.write_text(deck(seed, group))
     result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=300)
     values = [float(match.group(1)) for line in result.stdout.splitlines()
-              if line.startswith(("v(vref)", "v(rect)", "v(inn)")) for match in [NUMBER.search(line)] if match]
+              if line.startswith(("setting =", "offset =", "amplifier =")) for match in [NUMBER.search(line)] if match]
     if result.returncode != 0 or len(values) != 3:
         raise RuntimeError(f"{path}: ngspice failed or printed {len(values)} values\n{result.stdout[-800:]}")
     setting, offset, amplifier = values
