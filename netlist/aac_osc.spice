@@ -4,7 +4,7 @@
 
 * analog blocks
 Xcore T1 T2 CT VTAIL PDB VDD VSS aac_core
-Xdetect T1 T2 CT ISRC ISNK RECT VREF V90 PD VDD VSS aac_detect
+Xdetect T1 T2 CT ISRC ISNK RECT VREF V90 HOLD VDD VSS aac_detect
 Xlpf RECT VDET VSS aac_lpf
 Xamp VREF VDET VTAIL PARK IAMP HOLD PDB VDD VSS aac_amp
 Xcmp VDET V90 COMPR ICMP PD RUN VDD VSS aac_cmp
