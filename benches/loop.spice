@@ -14,11 +14,11 @@ VBG bg 0 1.2
 Xiset iset bg 0 iset_source
 Xtank t1 t2 ct 0 tank
 Xcore t1 t2 ct vtail pdb vdd 0 aac_core
-Xdetect t1 t2 ct isrc isnk rect vref v90 pd vdd 0 aac_detect
+Xdetect t1 t2 ct isrc isnk rect vref v90 hold vdd 0 aac_detect
 Xlpf rect vdet 0 aac_lpf
-Xamp vref vdet amp_out park iamp pd pdb vdd 0 aac_amp
-Xcmp vdet v90 comp icmp pd pdb vdd 0 aac_cmp
-Xbias iset pd pdb park iamp icmp isrc isnk vdd 0 aac_bias
+Xamp vref vdet amp_out park iamp hold pdb vdd 0 aac_amp
+Xcmp vdet v90 compr icmp pd run vdd 0 aac_cmp
+Xbias iset pd pdb hold run compr comp park vtail iamp icmp isrc isnk vdd 0 aac_bias
 CCOMP comp 0 2f
 
 * wire loads as in aac_osc.spice
@@ -53,12 +53,15 @@ GKICK 0 vtail kick 0 4u
 * source, so the followers' own output resistance is left out of the filter.
 
 * measured amplifier, held at the settled VTAIL by a slow servo on INN
-Xiset_ac iset_ac bg 0 iset_source
-Xbias_ac iset_ac 0 pdb_ac park_ac iamp_ac icmp_ac isrc_ac isnk_ac vdd 0 aac_bias
+* The AC copies take the 2 uA bias sinks of aac_bias from bench sources, because
+* the precharge latch in aac_bias has two DC solutions.
+VON_AC on_ac 0 {vdd}
+VPARK_AC park_ac 0 {vtail_level}
+IAMP_AC iamp_ac 0 2u
 VREF_AC vref_ac 0 {vref_level}
-Xamp_ac vref_ac inn_ac vtail_ac park_ac iamp_ac 0 pdb_ac vdd 0 aac_amp
+Xamp_ac vref_ac inn_ac vtail_ac park_ac iamp_ac 0 on_ac vdd 0 aac_amp
 Xtank_ac a1 a2 act 0 tank
-Xcore_ac a1 a2 act vtail_ac pdb_ac vdd 0 aac_core
+Xcore_ac a1 a2 act vtail_ac on_ac vdd 0 aac_core
 CW_VTAIL_AC vtail_ac 0 15f
 VLEVEL level 0 {vtail_level}
 EERROR error 0 vtail_ac level 1
@@ -68,15 +71,15 @@ ESERVO inn_dc vref_ac error_slow 0 1
 VINJECT inn_ac inn_dc DC 0 AC 1
 
 * filter driven at RECT and loaded by an amplifier and a comparator input
-Xiset_load iset_load bg 0 iset_source
-Xbias_load iset_load 0 pdb_load park_load iamp_load icmp_load isrc_load isnk_load vdd 0 aac_bias
+IAMP_LOAD iamp_load 0 2u
+ICMP_LOAD icmp_load 0 2u
 VRECT_AC rect_ac 0 DC {vref_level} AC 1
 Xlpf_ac rect_ac vdet_ac 0 aac_lpf
 CW_VDET_AC vdet_ac 0 8f
-Xamp_load vref_ac vdet_ac amp_load_out park_load iamp_load 0 pdb_load vdd 0 aac_amp
+Xamp_load vref_ac vdet_ac amp_load_out park_ac iamp_load 0 on_ac vdd 0 aac_amp
 VAMP_LOAD amp_load_out 0 {vtail_level}
 VV90_AC v90_ac 0 {v90_level}
-Xcmp_load vdet_ac v90_ac comp_load icmp_load 0 pdb_load vdd 0 aac_cmp
+Xcmp_load vdet_ac v90_ac comp_load icmp_load 0 on_ac vdd 0 aac_cmp
 CCOMP_LOAD comp_load 0 2f
 
 .save v(t1) v(t2) v(vdet) v(vtail) v(vref) v(v90) v(kick) v(vtail_ac) v(vdet_ac)

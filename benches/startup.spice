@@ -6,9 +6,9 @@
 
 * host cases
 * 0: ISET left flowing, PD released at 50 ns
-* 1: ISET stopped in power-down and restarted as PD falls at 50 ns
+* 1: ISET stopped in power-down, PD released at 50 ns and ISET restarted 100 ns later
 * 2: released at 50 ns, PD high again from 1 us to 2 us with ISET flowing
-.param iset_start={host == 1 ? 50n : -1}
+.param iset_start={host == 1 ? 150n : -1}
 .param pulse={host == 2 ? vdd : 0}
 .param tstop={host == 2 ? 3.5u : 2.5u}
 

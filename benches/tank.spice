@@ -27,15 +27,27 @@ BRUN RUN VSS V = min(max((time - {start}) / 1n, 0), 1) * min(max(({stop} - time)
 
 * reference current
 BREF TOP VSS V = v(BG, VSS) * v(RUN, VSS)
-XRREF TOP SENSE VSS sky130_fd_pr__res_high_po W=1.41 L=520.5
+XRREF TOP SENSE VSS host_resistor
 VSENSE SENSE VSS 0
 FREF GATE VSS VSENSE 1
 
 * mirror, gate pulled to its supply while stopped
-XDIODE GATE GATE OWN OWN sky130_fd_pr__pfet_01v8 L=2 W=20 nf=2 ad=2.9 as=5.8 pd=23 ps=46
-XCOPY ISET GATE OWN OWN sky130_fd_pr__pfet_01v8 L=2 W=20 nf=2 ad=2.9 as=5.8 pd=23 ps=46
+XDIODE GATE GATE OWN OWN host_pfet
+XCOPY ISET GATE OWN OWN host_pfet
 BOFF OWN GATE I = (1 - v(RUN, VSS)) * v(OWN, GATE) / 10k
 
 * route to the pin
 CROUTE ISET VSS 0.3p
 .ends iset_source
+
+* host devices without mismatch
+* The host's resistor and mirror errors belong to the host's I_SET budget, so the
+* mismatch rows judge the macro alone. A parameter of the subcircuit turns the
+* kit's mismatch off for these devices only.
+.subckt host_pfet D G S B params: MC_MM_SWITCH=0
+XM D G S B sky130_fd_pr__pfet_01v8 L=2 W=20 nf=2 ad=2.9 as=5.8 pd=23 ps=46
+.ends host_pfet
+
+.subckt host_resistor A B SUB params: MC_MM_SWITCH=0
+XR A B SUB sky130_fd_pr__res_high_po W=1.41 L=520.5
+.ends host_resistor

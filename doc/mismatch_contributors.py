@@ -31,7 +31,6 @@ GROUPS = {
     "amplifier input pair": ("aac_amp", r"XM[12]"),
     "amplifier mirror load": ("aac_amp", r"XM[34]"),
     "amplifier bias and tail": ("aac_amp", r"XM(B|T\d)"),
-    "host mirror of the testbench": ("tank", r"X.*"),
     "all devices of the macro": (None, None),
 }
 

@@ -8,16 +8,17 @@ XMT1 TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 AD=1.16 AS=1.16 PD=
 XMT2 TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  $ second diode unit of the tail
 
 * input pair
-XM1 MIRROR INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5.2 L=5 nf=1 AD=1.51 AS=1.51 PD=10.98 PS=10.98  $ W L of 26 um2 for 1 mV offset sigma, long L holds gm/Id near 7 for slew
-XM2 OUT INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5.2 L=5 nf=1 AD=1.51 AS=1.51 PD=10.98 PS=10.98  $ matched to XM1
+XM1 MIRROR INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  $ W L of 64 um2, the largest swing mismatch term, W/L of 1 keeps gm/Id near 7 for slew
+XM2 OUT INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  $ matched to XM1
 
 * mirror load
-XM3 MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  $ long L for load matching and output resistance
+XM3 MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  $ long L for load matching and output resistance, small enough to keep the mirror pole near 25 MHz
 XM4 OUT MIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  $ matched to XM3
 
 * compensation
-XCC ZERO VSS sky130_fd_pr__cap_mim_m3_1 W=40 L=40  $ 3.2 pF with the tail gate puts the loop crossover near 1.2 MHz at Q = 10 and tt
-XRZ OUT ZERO VSS sky130_fd_pr__res_high_po W=1.41 L=10  $ 2.6 kohm, zero near 19 MHz adds about 6 degrees at the Q = 20 crossover at slow_cold
+XCC ZERO VSS sky130_fd_pr__cap_mim_m3_1 W=43 L=43  $ 3.7 pF with the tail gate puts the loop crossover near 1.1 MHz at Q = 10 and tt
+XMZ OUT PD ZERO VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  $ shorts the zero resistor while parked, so the release precharge charges the capacitor with VTAIL
+XRZ OUT ZERO VSS sky130_fd_pr__res_high_po W=1.41 L=10  $ 2.6 kohm, zero near 17 MHz adds about 7 degrees at the Q = 20 crossover at slow_cold
 
 * power-down switches
 XMS1 IBIAS PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58  $ pulls the bias gate to VDD, minimum size

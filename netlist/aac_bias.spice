@@ -83,23 +83,24 @@ XSTN3 SET SSB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.15 as=0.15 p
 * source line boost
 * Each unit pairs a sink copy of IREF with a diode on ISRC, so the line settles at its own level, only faster.
 * Every boost switch sits at the drain, because a source rail left floating after the precharge kicks the gates through their channel capacitance.
+* The switches are L = 0.5 um, because at L = 0.15 um their off leakage at fast_hot pulled the mirror lines and VTAIL by 100 nA or more.
 XBSN BSN IREF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=28.8 nf=8 ad=4.18 as=4.18 pd=34 ps=34 $ eight sink units of L 1, W 3.6 matches the ISET diode within 8 mV and keeps IREF light
-XBSNS ISRC PRE BSN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XBSNS ISRC PRE BSN VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XBSP BSP ISRC VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=60 nf=8 ad=8.7 as=8.7 pd=65.2 ps=65.2 $ eight diode units of L 1, W 7.5 matches the source diode within 3 mV and keeps ISRC light
-XBSPS BSP PRE ISRC VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XBSPS BSP PRE ISRC VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * sink line boost
 XBKP BKP ISRC VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=30 nf=4 ad=4.35 as=4.35 pd=32.9 ps=32.9 $ four source units
-XBKPS ISNK PREB BKP VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XBKPS ISNK PREB BKP VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XBKN BKN ISNK VSS VSS sky130_fd_pr__nfet_01v8 L=1.5 W=84 nf=4 ad=12.18 as=12.18 pd=86.9 ps=86.9 $ four diode units of L 1.5, W 21 matches the sink diode within 8 mV
-XBKNS ISNK PRE BKN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.6 ps=6.6 $ lvt for the gate drive with ISNK at 0.68 V
+XBKNS ISNK PRE BKN VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ lvt for the gate drive with ISNK at 0.68 V
 
 * tail gate boost
 * The diode units are the source line's sink units, so VTAIL settles at IREF whatever the unit length does.
 XBVP BVP ISRC VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=45 nf=6 ad=6.52 as=6.52 pd=49.1 ps=49.1 $ six source units
-XBVPS VTAIL PREB BVP VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XBVPS VTAIL PREB BVP VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XBVN BVN VTAIL VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=21.6 nf=6 ad=3.13 as=3.13 pd=25.7 ps=25.7 $ six diode units like the source line sinks
-XBVNS VTAIL PRE BVN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.6 ps=6.6 $ lvt for the gate drive with VTAIL at 0.76 V
+XBVNS VTAIL PRE BVN VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ lvt for the gate drive with VTAIL at 0.76 V
 
 * park level held apart
 * PARK leaves IREF during the precharge because the tail gate would otherwise draw the pin current through the park resistor.

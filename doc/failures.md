@@ -41,3 +41,55 @@ The comparator's output inverters at L = 0.15 um leaked 97 nA at fast_hot in pow
 ## Bench measures on vectors that were not saved
 
 The first mismatch deck measured `v(t1,t2)` after `.save v(t1) v(t2)`, and the first pd_pulse deck lost its PD and clock sources' series resistors, so PD floated and the measures found no edge. Both runs failed rather than giving a figure. The mismatch deck now forms the difference in its control block before measuring it, and the pd_pulse deck drives PD and CLK through 50 ohm as the other benches do.
+
+## Replica gates filtered from CT
+
+To keep CT's 2f ripple off VREF and V90, the replica followers' gates were first fed from CT through a 19 kohm, 0.3 pF low-pass. VREF and V90 then carried 1.3 to 3.7 mV pp of ripple, but the swing fell by 0.9% at tt, 2.7% at slow_cold and 3.6% at slow_cold with Q = 6 (startup bench, schematic). T1 and T2 carry CT's common-mode ripple too, and the rectifier turns it into a DC shift that the replica, seeing the same ripple on its gates, used to cancel. The replica's gates are back on CT, and the two reference lines are filtered instead (19 kohm and 0.3 pF each between the string and the VREF and V90 ports, with no DC current). The swing came back to within 0.1% of the unfiltered values, and the ripple on VREF and V90 is 0.8 to 2.6 mV pp.
+
+## Drawn detector lowered the swing
+
+The first layout of aac_detect had 16.7 fF of wiring on RECT against the 8 fF estimate, and its sixteen single-finger followers had twice the source area of the schematic's four-finger devices. The added capacitance holds RECT nearer the peaks and raises the detector's gain, so the swing at tt fell from 0.806 V (schematic detector) to 0.778 V (extracted). The fingers now sit in pairs that share a source, in the same common-centroid order, and RECT runs on metal4 over its source columns. RECT's wiring is 8.8 fF, the source area is the schematic's, and the extracted detector costs 1.05% of swing at tt.
+
+## Layout rules met while drawing aac_detect
+
+The kit's via procedures paint nothing after `units microns`, because they read the box in internal units, so RECT, REPS and a capacitor plate came out open in LVS. The script paints its own vias. Magic's full rules then found a metal3 patch under the minimum area at a via stack, a metal3 corner below the minimum width, and sixteen n-diffusions more than 15 um from a p-tap (LU.2) in the follower row and the sink copy. The via stack got a larger patch, the corner got overlapping segments, and tap strips in local interconnect were added below the follower row and above the sink copy.
+
+## Detector bench moved with the resistor corner
+
+The first detect_offset bench fed ISRC and ISNK from a fixed 10 uA, so the setting level followed the resistor corner (0.170 to 0.210 V). The bench now takes its 10 uA from 1.2 V across the kit resistor, as the host does, and gives 0.191 V at every corner. Its PMOS diode for the common mode first ran at twice the pair's current density, which put the common mode 31 mV low at slow_cold and the offset at -3.84 mV. At the pair's density the offset is -2.90 mV, which is close to its -3 mV limit. The remaining offset comes from the sink copy XMSNK, which has far less drain voltage than its diode at slow_cold (REPS is 0.135 V at zero swing).
+
+## The pair oscillated through the package
+
+With bond wires of 2 nH and pads of 0.5 pF, the first-cut pair ran at 4147 MHz at tt with 0.784 V at the pins and 0.118 V across the tank (startup bench, package 1). The pair's negative conductance stayed flat out to 5 GHz, and the bond wires with the pads form a nearly lossless loop. A res_high_po of about 715 ohm in each cross-coupled gate path sets a pole near 1 GHz with the gate capacitance, and the pair's differential conductance from 2.5 to 6 GHz is now positive at every corner, up to 3.9 mA of tail current.
+
+## Loop gain read on VDET alone
+
+The first loop bench took the detector slope on VDET alone (0.47 at slow_cold, Q = 20) and read 44 degrees of phase margin, while the step bench showed 8.7% overshoot. VREF follows CT through the replica, so the amplifier sees the slope of VDET - VREF, only 0.29. The loop bench measures that difference.
+
+## Filter poles under the budget
+
+The first attempts at less ripple on VDET raised the first section's capacitor, which pulled the lower pole below 10 times the Q = 20 crossover. About 0.2 pF of amplifier and comparator gates sits on VDET, so the second section sets the lower pole and the two sections interact. R2 was raised with the smallest C2, and the crossover was lowered with a larger compensation capacitor and a zero.
+
+## Release precharge
+
+The precharge of aac_bias met these failures on the way (precharge and startup benches, schematic).
+
+- With the 3.5 pF of VTAIL hanging on the ISET node through the 20 kohm park resistor, the tail gate drew about 13 uA, more than the pin gives, and the node stalled at 0.47 V for more than 50 ns. PARK is now disconnected during the precharge, and VTAIL has its own boost units.
+- NMOS feed switches with their gates at 1.62 V and their sources near 0.7 V had too little drive at slow_cold, so the senses never tripped. The feeds now use PMOS switches, and the diode units lvt NMOS switches.
+- Boost units of short L did not match the main mirrors (+37, +29 and -25 mV of level), so the ISNK sense never tripped. The units are sized by DC sweeps to within 3 to 10 mV.
+- Sense nodes reset to a rail reached the switched rails through the sense devices and kept boost units on after the precharge. Each sense branch has its own switches.
+- Switches at the sources of the boost units kicked the gates by 35 to 56 mV within 2 ns of the end of the precharge. The switches sit at the drains.
+- The comparator's bias line took about 140 ns to come down at 2 uA, so COMP pulsed for about 2.5 ns after the precharge. The comparator is biased from PD falling with a 20 uA boost during the precharge, and COMP is gated by the end of the precharge.
+- Logic gates at L = 0.15 um added 0.13 uA at fast_hot in power-down. They are L = 0.5 um, and the block leaks 0.3 nA.
+- Closing the core switch drags CT down from near VDD. V90 followed faster than VDET, and COMP rose for about 20 ns. The detector is now enabled with the core, so RECT, REPS and VDET rise from zero after the step.
+- The boost switches were first L = 0.15 um. At fast_hot their off leakage pulled VTAIL by about 150 nA once the loop bench opened the loop, which moved the tail gate by 45 mV/us and spoiled the envelope gain. They are L = 0.5 um.
+
+## Bench decks
+
+- `.meas ... to=start` with a measured value as the bound voided the precharge deck, and a `.meas pp` of an expression of unsaved nodes voided the startup deck. Both measures now run in the control block on saved vectors.
+- TMAX defaults to the print step, so the 1 ms power-down of the precharge deck ran for more than 15 CPU minutes. A TMAX of 100 ns brings it to 7 s.
+- The precharge latch has two DC solutions. detect_dc came up with the latch cleared and no current at tt, and the loop bench's AC copy of the amplifier came up off at slow_cold. detect_dc sets the latch with `.nodeset`, and the loop bench's AC copies take their 2 uA bias sinks from bench sources.
+
+## Host mirror's mismatch counted in the macro's
+
+With the host source drawn as a kit PMOS mirror of 40 um2 devices, its own mismatch added 3.0 mV at the detector input, 1.3% of swing sigma over mean (doc/mismatch_contributors.py, 60 samples). That error belongs to the host's I_SET budget, so the host's mirror and resistor are placed without mismatch and the mismatch rows judge the macro alone.
