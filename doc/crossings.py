@@ -6,6 +6,7 @@ import re
 import os
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -22,6 +23,12 @@ CROSSINGS = {
 }
 BENCHES = ["detect_dc", "amp_range", "cmp_hyst", "precharge", "loop"]
 
+# Deck parameters set apart from the bench's own, the stability at the highest-gain tank
+PARAMS = {"loop": {"tank_q": "20"}}
+
+# Measurements that read a bench's data files after the run
+POST = {"loop": "measure.loop"}
+
 # Figures worth a line in the table; a bench not listed here shows all it prints
 SHOWN = {
     "detect_dc": ["vcm_zero_v", "reps_zero_v", "vdet_offset_mv", "setting_v", "park_v",
@@ -30,6 +37,8 @@ SHOWN = {
                   "amp_steer_min_v", "amp_ugf_mhz", "amp_slew_vus", "amp_pd_current_na"],
     "cmp_hyst": ["cmp_hyst_mv", "cmp_hyst_low_mv", "cmp_hyst_top_mv", "cmp_offset_mv",
                  "cmp_delay_ns", "cmp_pd_current_na", "cmp_release_ns"],
+    "precharge": ["precharge_ns", "vtail_err_mv", "iref_drop_mv"],
+    "loop": ["crossover_mhz", "phase_margin_deg", "filter_pole_mhz", "env_gain", "detector_slope"],
 }
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$")
 
@@ -46,7 +55,8 @@ def header(process, vdd, temp, res, cap):
              f"corners/{process}/specialized_cells.spice",
              f"rescap/res_{res}__cap_{cap}.spice", f"rescap/res_{res}__cap_{cap}__lin.spice"]
     lines += [f".include {COMBINED / part}" for part in parts]
-    lines += [f".temp {temp}", f".param vdd={vdd}"]
+    options = tomllib.loads((ROOT / "signoff/aac_osc.toml").read_text())["spice"]["options"]
+    lines += [f".option {options}", f".temp {temp}", f".param vdd={vdd}"]
     return "\n".join(lines)
 
 
@@ -64,6 +74,8 @@ def deck(bench, crossing):
             line = re.sub(r"\bvdd\s*=\s*\S+", "", line, flags=re.IGNORECASE)
             if line.split() == [".param"]:
                 continue
+            for name, value in PARAMS.get(bench, {}).items():
+                line = re.sub(rf"\b{name}\s*=\s*\S+", f"{name}={value}", line, flags=re.IGNORECASE)
         if lowered.startswith(".include"):
             name = line.split(None, 1)[1].strip().strip('"')
             line = f".include {(ROOT / 'benches' / name).resolve()}"
@@ -79,12 +91,22 @@ def run(bench, crossing, folder):
     result = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True,
                             timeout=1800)
     (work / "run.log").write_text(result.stdout + result.stderr)
+    output = result.stdout
+    failed = result.returncode != 0 or re.search(r"^Error|fatal", result.stdout + result.stderr, re.M)
+
+    # run the bench's own measurement on what it wrote
+    if bench in POST and not failed:
+        env = dict(os.environ, SIGNOFF_DIR=str(work), SIGNOFF_VDD=str(CROSSINGS[crossing][1]))
+        post = subprocess.run([sys.executable, "-m", POST[bench]], cwd=ROOT, env=env,
+                              capture_output=True, text=True, timeout=300)
+        (work / "post.log").write_text(post.stdout + post.stderr)
+        output += post.stdout
+        failed = post.returncode != 0
     figures = {}
-    for line in result.stdout.splitlines():
+    for line in output.splitlines():
         match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
-    failed = result.returncode != 0 or re.search(r"^Error|fatal", result.stdout + result.stderr, re.M)
     return bench, crossing, figures, bool(failed)
 
 

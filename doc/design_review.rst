@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, and a second set of cases was read from the plan and the specification later. Each case that held is below with its fix and the run that now covers it. Figures come from the schematic with estimated wire loads, run by ``signoff sim signoff/aac_osc.toml BENCH --corner CORNER`` or by ``signoff run signoff/aac_osc.toml``. Nothing here has been run on an extracted layout yet.
+The plan was reviewed before design work by reviewers who had no part in it, and a second set of cases was read from the plan and the specification later. Each case that held is below with its fix and the run that now covers it. Figures come from the schematic with estimated wire loads, run by ``signoff sim signoff/aac_osc.toml BENCH --corner CORNER`` or by ``signoff run signoff/aac_osc.toml``. The whole-circuit rows simulate the extracted aac_detect and the schematics of the other blocks.
 
 Findings of the plan review
 ---------------------------
@@ -66,15 +66,98 @@ Cases of the second review
    * - 1
      - With a Q = 20 tank the tail starts at the park current and the swing outruns the loop. It reached 2.21 V at tt and 2.34 V at fast_hot, above the 1.98 V rating of the pair's gate oxide.
      - high
-     - The ISET replica is 1/60 of the tail, so PARK starts the tail near half its Q = 10 current and the amplifier raises it to what the tank needs. The peak is now 1.14 to 1.47 V over the three corners.
-     - The project's row release_peak_q20 at every corner (startup bench, tank Q of 20).
+     - The ISET replica is 1/60 of the tail, so PARK starts the tail near half its Q = 10 current and the amplifier raises it to what the tank needs.
+     - The project's row release_peak_q20 at every corner in the three host cases (startup bench, tank Q of 20).
    * - 2
      - The detector's gain depends on the capacitance at RECT, so the swing on the extracted layout can leave the window while the schematic passes.
      - high
-     - aac_detect is to be drawn and get a configuration of kind analog whose startup bench runs the whole circuit with the extracted detector and holds swing, ready_time and ready_swing at every corner.
-     - Not built yet; listed in signoff/pending under aac_detect_layout.
+     - aac_detect is drawn (layout/aac_detect.tcl), and signoff/aac_osc.toml simulates its extracted netlist in every whole-circuit row. The first drawing cost 3.4% of swing at tt, and the second, with paired fingers on shared sources and RECT on metal4, costs 1.05%.
+     - swing, ready_time and ready_swing at every corner on the extracted detector; signoff/aac_detect.toml (DRC, LVS, extraction, zero-swing offset and setting level).
    * - 3
      - In power-down the macro still sinks the 10 uA ISET current that holds PARK, 11.6 uA in all at fast_hot against 1 uA.
      - high
-     - None yet. Stopping ISET in power-down needs a VDD-fed precharge of VTAIL to the replica level after release.
-     - The project's row pd_current_with_iset at fast_hot, open in signoff/pending.
+     - The ISET pin is blocked in power-down and the release precharge of finding 11 restores the bias.
+     - The project's row pd_current_with_iset at fast_hot (pd bench, ISET left flowing).
+
+Findings after the first cut
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 8
+     - COMP pulses high 36 to 62 ns after release, before the swing exists, because ISRC and ISNK take 100 to 200 ns to settle and VREF - REPS is near zero until then.
+     - medium
+     - The release precharge brings ISRC and ISNK to their levels before the core starts, and COMP is gated by its end. The detector is enabled with the core, so the common-mode step at the start cannot raise COMP, and the comparator sees VDET through one more pole, so VDET cannot overtake V90 when the detector starts.
+     - The project's row comp_early (COMP rises before the envelope first reaches 90% of its final value) at every corner in the three host cases (startup bench).
+   * - 9
+     - REPS follows CT's 2f ripple (84 to 147 mV pp), which leaves 14 to 24 mV pp on VREF and V90 against the 19 mV between them.
+     - medium
+     - The replica's gates stay on CT, because T1 and T2 carry the same common-mode ripple and the replica must rectify it as the rectifier does (see case D below). VREF and V90 are filtered instead, by 19 kohm and 0.3 pF each between the string and the ports, and aac_lpf was re-sized.
+     - The project's rows ripple_vdet, ripple_vref and ripple_v90 (at most 5 mV pp) at every corner; ready_drops at every corner in the three host cases and ready_drops_mismatch in each of the 30 samples (startup and mismatch benches).
+   * - 10
+     - A gate netlist written by yosys write_spice is miswired.
+     - high
+     - Not built yet. The routed netlist of ready_qual will be written with OpenROAD's write_cdl.
+     - Open in signoff/pending under flow.
+   * - 11
+     - After a long power-down the ISET node has discharged through its diode and the tail is off at release.
+     - high
+     - aac_bias precharges the ISET node's mirror lines and VTAIL with boost units that are copies of the same mirrors, ends when three current comparisons agree (ISRC against the ISET node, ISNK against ISRC, VTAIL against ISRC), and only then closes the core switch.
+     - The project's rows precharge_time (at most 300 ns) and precharge_vtail (at most 40 mV) at every corner, from the state that 1 ms of power-down leaves (precharge bench); ready_time and ready_time_hosts.
+   * - 12
+     - The release benches never see a blocked pin resting at the host's supply with 0.3 pF of route, nor a start from the decayed state.
+     - medium
+     - benches/tank.spice gives the ISET source a PMOS host mirror on its own 1.8 V supply with 0.3 pF on the pin, which the bench can stop. The startup bench has three host cases: ISET left flowing, ISET stopped in power-down and restarted 100 ns after PD falls, and a 1 us PD pulse from regulation.
+     - release_peak_q20 in the three host cases, and the project's rows ready_time_hosts and ready_swing_hosts (startup bench).
+   * - 13
+     - The phase-margin budget does not give the overshoot that it claims, and the first cut had 14.4% overshoot at Q = 20 and slow_cold.
+     - medium
+     - A 2.6 kohm resistor in series with the amplifier's compensation capacitor (3.7 pF) sets a zero near 17 MHz, and the crossover is 1.1 MHz at Q = 10 and tt.
+     - The project's rows overshoot_q20 (at most 10%) at every corner (step bench) and loop_phase_margin (at least 60 degrees at Q = 20, at every corner, loop bench), and loop_crossover_q10 at tt.
+   * - 14
+     - With bond wires of 1.5 nH or more the pair oscillates at 3.6 to 4.8 GHz in the loop of the bond wires and the pads, and the loop regulates that mode.
+     - high
+     - A res_high_po of about 715 ohm in each cross-coupled gate path sets a pole near 1 GHz with the gate capacitance, so the pair's differential conductance is positive from 2.5 to 6 GHz.
+     - The project's rows swing_package, tank_swing_package and freq_package at every corner with three packages (2 nH and 0.5 pF, 2 nH and 1 pF, 1 nH and 1 pF), startup bench.
+
+Review of the changes to the plan
+---------------------------------
+
+The changes above (the reference filters, the pin block and release precharge, the gate resistors, the loop compensation and the host and package benches) were read by one reviewer who had no part in them, with the specification and architecture.md. The reviewer worked the cases by hand and with small decks of stand-in devices, not with the project's netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A
+     - An NMOS switch at the ISET pin with its gate at VDD has little drive at slow_cold, because its source sits on the ISET diode. At L = 0.15 um it passes 3 to 5 uA of 10 uA at W = 1 to 2 um, which moves the target.
+     - medium
+     - The switch is an lvt NMOS of W = 8 um, L = 0.5 um.
+     - The swing rows at slow_cold; the host mirror's output matches its reference within 0.3% at every corner in the startup bench.
+   * - B
+     - Senses that compare copies of one mirror agree at any level, also with no pin current, so the precharge could end before a host that restarts ISET late.
+     - medium
+     - None in the circuit. The boost units are copies of the ISET node, so with the node decayed they carry almost nothing and the senses cannot agree within the host's restart time. The harder host case restarts ISET 100 ns after PD falls.
+     - ready_time_hosts, comp_early and release_peak_q20 at host case 1 (startup bench, every corner).
+   * - C
+     - With a zero resistor in series with the compensation capacitor, a precharge that brings the OTA's output node to PARK leaves the capacitor's plate behind, and VTAIL falls back after release.
+     - medium
+     - An NMOS switch shorts the zero resistor while the amplifier is parked, so the precharge charges the capacitor with VTAIL.
+     - precharge_vtail at every corner (precharge bench).
+   * - D
+     - Filtering the replica's gates removes the cancellation of the DC shift that CT's common-mode ripple gives the rectifier, about 1 to 3% of swing.
+     - low
+     - As found. The replica's gates are back on CT, and VREF and V90 are filtered instead (finding 9).
+     - The swing rows at every corner, and the measured cost of the gate filter recorded in doc/failures.md.

@@ -92,20 +92,22 @@ def margin(frequency, loop):
     return crossover, 180 + np.degrees(at_crossover)
 
 
-def filter_poles(frequency, response):
-    """Poles of 1 / (1 + a s + b s^2) fitted to the filter well below them, lowest first."""
-    band = (frequency >= 1e5) & (frequency <= 3e6)
-    if np.count_nonzero(band) < 3:
-        raise MeasureError("too few filter points between 100 kHz and 3 MHz")
-    s = 2j * np.pi * frequency[band]
-    excess = 1 / response[band] - 1
-    basis = np.column_stack([s, s * s])
-    rows = np.vstack([basis.real, basis.imag])
-    (first, second), *_ = np.linalg.lstsq(rows, np.concatenate([excess.real, excess.imag]), rcond=None)
-    roots = np.roots([second, first, 1])
-    if np.any(np.abs(roots.imag) > 1e-3 * np.abs(roots)) or np.any(roots.real >= 0):
-        raise MeasureError("filter response is not two real poles")
-    return np.sort(np.abs(roots)) / (2 * np.pi)
+def filter_corner(frequency, response):
+    """Frequency where the filter's gain has fallen to 1/sqrt(2) of its lowest-frequency gain."""
+    magnitude = np.abs(response) / np.abs(response[0])
+    below = np.nonzero(magnitude < 1 / np.sqrt(2))[0]
+    if len(below) == 0 or below[0] == 0:
+        raise MeasureError("filter gain never falls by 3 dB")
+    i = below[0]
+    level = np.log(1 / np.sqrt(2))
+    weight = (np.log(magnitude[i - 1]) - level) / (np.log(magnitude[i - 1]) - np.log(magnitude[i]))
+    return np.exp(np.log(frequency[i - 1]) + weight * np.log(frequency[i] / frequency[i - 1]))
+
+
+def filter_lag(frequency, response, at):
+    """Phase lag of the filter in degrees at the frequency at."""
+    phase = np.unwrap(np.angle(response / response[0]))
+    return -np.degrees(np.interp(np.log(at), np.log(frequency), phase))
 
 
 def measure(tran, ac):
@@ -119,7 +121,8 @@ def measure(tran, ac):
     figures["loop_dc_gain_db"] = 20 * np.log10(np.abs(loop[0]))
     figures["crossover_mhz"] = crossover / 1e6
     figures["phase_margin_deg"] = phase_margin
-    figures["filter_pole_mhz"] = filter_poles(ac["frequency"], filter_response)[0] / 1e6
+    figures["filter_corner_mhz"] = filter_corner(ac["frequency"], filter_response) / 1e6
+    figures["filter_lag_deg"] = filter_lag(ac["frequency"], filter_response, crossover)
     return figures
 
 

@@ -8,18 +8,24 @@ XMT1 TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 AD=1.16 AS=1.16 PD=
 XMT2 TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  $ second diode unit of the tail
 XML SHAPE IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  $ one diode unit, 2 uA pull-up of the second stage
 
+* detector input resistor
+* VDET rises faster than V90 when the detector is enabled with the tank still at rest, so
+* the comparator sees VDET through one more pole than the loop does. The pole is this
+* resistor and the input pair's own gate, which keeps the load on VDET as it was.
+XRIF INP INPF VSS sky130_fd_pr__res_high_po W=0.35 L=100 $ 100 kohm, no DC current
+
 * input pair
-XM1 LEFT INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=1 AD=2.9 AS=2.9 PD=20.58 PS=20.58  $ wide for near weak inversion at 2 uA, which sets the trip for a given load ratio
-XM2 RIGHT INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=1 AD=2.9 AS=2.9 PD=20.58 PS=20.58  $ matched to XM1
+XM1 LEFT INPF TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=2 AD=2.9 AS=5.8 PD=21.16 PS=42.32  $ W L of 40 um2 keeps the offset well inside the 19 mV from V90 to VREF, W/L of 10 for near weak inversion at 2 uA
+XM2 RIGHT INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=2 AD=2.9 AS=5.8 PD=21.16 PS=42.32  $ matched to XM1
 
 * load with positive feedback
-XM3 LEFT LEFT VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58  $ diode, short L keeps the latch nodes light
-XM4 RIGHT RIGHT VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58  $ matched to XM3
-XM5 LEFT RIGHT VSS VSS sky130_fd_pr__nfet_01v8 W=2.2 L=0.5 nf=1 AD=0.64 AS=0.64 PD=4.98 PS=4.98  $ 10% over the diode width sets the hysteresis
-XM6 RIGHT LEFT VSS VSS sky130_fd_pr__nfet_01v8 W=2.2 L=0.5 nf=1 AD=0.64 AS=0.64 PD=4.98 PS=4.98  $ matched to XM5
+XM3 LEFT LEFT VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  $ diode, W L of 8 um2 because at 1 um2 the latch's mismatch moved the trip past the 19 mV margin
+XM4 RIGHT RIGHT VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  $ matched to XM3
+XM5 LEFT RIGHT VSS VSS sky130_fd_pr__nfet_01v8 W=4.2 L=2 nf=1 AD=1.22 AS=1.22 PD=8.98 PS=8.98  $ 5% over the diode width sets about 7 mV of hysteresis
+XM6 RIGHT LEFT VSS VSS sky130_fd_pr__nfet_01v8 W=4.2 L=2 nf=1 AD=1.22 AS=1.22 PD=8.98 PS=8.98  $ matched to XM5
 
 * second stage and output buffer
-XM7 SHAPE LEFT VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  $ twice the diode, sinks at least 4 uA against the 2 uA pull-up
+XM7 SHAPE LEFT VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  $ twice the diode, sinks at least 4 uA against the 2 uA pull-up
 XI1N DRIVE SHAPE VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 AD=0.15 AS=0.15 PD=1.58 PS=1.58  $ L of 0.5 cuts the power-down leakage at fast_hot
 XI1P DRIVE SHAPE VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.5 nf=1 AD=0.44 AS=0.44 PD=3.58 PS=3.58  $ three times the NMOS width for a mid-rail threshold
 XI2N OUT DRIVE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58  $ drives one logic gate input, L of 0.5 for leakage

@@ -114,20 +114,26 @@ def test_loop_gain_uses_every_stage():
     assert np.degrees(np.angle(gain[1])) == pytest.approx(-45, abs=0.5)
 
 
-@pytest.mark.parametrize("first, second", [(22e6, 59e6), (59e6, 22e6), (30e6, 150e6)])
-def test_filter_poles(first, second):
+@pytest.mark.parametrize("first, second, corner", [(22e6, 1e12, 22e6), (50e6, 50e6, 50e6 * 0.6436),
+                                                   (22e6, 59e6, 19.6e6), (59e6, 22e6, 19.6e6)])
+def test_filter_corner(first, second, corner):
+    # two equal poles fall by 3 dB at sqrt(sqrt(2) - 1) of the pole
     frequency = np.logspace(2, 9, 281)
     response = 1 / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
-    poles = loop.filter_poles(frequency, response)
-    assert poles[0] == pytest.approx(min(first, second), rel=0.01)
-    assert poles[1] == pytest.approx(max(first, second), rel=0.01)
+    assert loop.filter_corner(frequency, response) == pytest.approx(corner, rel=0.01)
 
 
-def test_filter_poles_reject_a_resonance():
+def test_filter_corner_without_a_fall():
     frequency = np.logspace(2, 9, 281)
-    s = 1j * frequency / 30e6
-    with pytest.raises(MeasureError, match="real poles"):
-        loop.filter_poles(frequency, 1 / (1 + 0.2 * s + s * s))
+    with pytest.raises(MeasureError, match="3 dB"):
+        loop.filter_corner(frequency, np.ones_like(frequency) * (1 + 0j))
+
+
+@pytest.mark.parametrize("pole, at, lag", [(20e6, 2e6, 5.71), (2e6, 2e6, 45.0), (2e6, 20e6, 84.29)])
+def test_filter_lag(pole, at, lag):
+    frequency = np.logspace(2, 9, 281)
+    response = 1 / (1 + 1j * frequency / pole)
+    assert loop.filter_lag(frequency, response, at) == pytest.approx(lag, abs=0.1)
 
 
 # whole command
@@ -154,7 +160,8 @@ def test_command_prints_margin(tmp_path):
     values = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     assert 30 < float(values["phase_margin_deg"]) < 90
     assert float(values["crossover_mhz"]) > 0.1
-    assert float(values["filter_pole_mhz"]) == pytest.approx(50, rel=0.02)
+    assert float(values["filter_corner_mhz"]) == pytest.approx(50 * 0.6436, rel=0.02)
+    assert 0 < float(values["filter_lag_deg"]) < 10
 
 
 @pytest.mark.parametrize("fault", ["missing", "column", "garbled"])

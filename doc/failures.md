@@ -93,3 +93,11 @@ The precharge of aac_bias met these failures on the way (precharge and startup b
 ## Host mirror's mismatch counted in the macro's
 
 With the host source drawn as a kit PMOS mirror of 40 um2 devices, its own mismatch added 3.0 mV at the detector input, 1.3% of swing sigma over mean (doc/mismatch_contributors.py, 60 samples). That error belongs to the host's I_SET budget, so the host's mirror and resistor are placed without mismatch and the mismatch rows judge the macro alone.
+
+## COMP never rose in one mismatch sample
+
+In sample 9 of the 30 seeded samples at tt, COMP stayed low for the whole 1.2 us run although VDET settled 18 mV above V90, so READY never rose (mismatch bench, schematic). The comparator's latch devices were W = 2 um, L = 0.5 um, and their mismatch moved the trip point by more than the 19 mV between V90 and VREF. The input pair is now W L = 40 um2 and the latch devices 8 um2, with the cross-coupled pair 5% over the diodes for about 7 mV of hysteresis.
+
+## False COMP at fast_hot from a faster VDET
+
+With R2 of aac_lpf cut from 33 to 10.7 kohm to hold the filter's lower pole above 10 times the crossover, VDET rose faster than V90 when the detector was enabled with the tank still at rest. At fast_hot VDET reached 0.78 V while V90 was at 0.68 V, and COMP rose for 33 ns about 15 ns after release of the core (startup bench). V90 reaches its level through the setting string and its own filter, about 11 ns, and VDET through the two filter sections, about 7 ns. The comparator now sees VDET through one more pole of about 10 ns (19 kohm and 0.5 pF inside aac_cmp), which leaves the loop's filter as it is.
