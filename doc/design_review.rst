@@ -154,8 +154,8 @@ The changes above (the reference filters, the pin block and release precharge, t
    * - C
      - With a zero resistor in series with the compensation capacitor, a precharge that brings the OTA's output node to PARK leaves the capacitor's plate behind, and VTAIL falls back after release.
      - medium
-     - An NMOS switch shorts the zero resistor while the amplifier is parked, so the precharge charges the capacitor with VTAIL.
-     - precharge_vtail at every corner (precharge bench).
+     - None in the circuit. An NMOS switch that shorted the zero resistor while the amplifier was parked was tried, and it raised VTAIL's error at the end of the precharge from 30 to 41 mV at tt (the boost then has 3.7 pF more to settle), so it was removed. The plate's lag is inside the error that the row measures.
+     - precharge_vtail at every corner (precharge bench, 30 mV at tt against 40 mV).
    * - D
      - Filtering the replica's gates removes the cancellation of the DC shift that CT's common-mode ripple gives the rectifier, about 1 to 3% of swing.
      - low

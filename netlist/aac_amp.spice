@@ -17,7 +17,6 @@ XM4 OUT MIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 AD=1.16 AS=1.16 PD=8
 
 * compensation
 XCC ZERO VSS sky130_fd_pr__cap_mim_m3_1 W=43 L=43  $ 3.7 pF with the tail gate puts the loop crossover near 1.1 MHz at Q = 10 and tt
-XMZ OUT PD ZERO VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  $ shorts the zero resistor while parked, so the release precharge charges the capacitor with VTAIL
 XRZ OUT ZERO VSS sky130_fd_pr__res_high_po W=1.41 L=10  $ 2.6 kohm, zero near 17 MHz adds about 7 degrees at the Q = 20 crossover at slow_cold
 
 * power-down switches

@@ -8,21 +8,24 @@ aac_osc is a SKY130 hard macro that sustains an off-chip, centre-tapped LC tank 
    T1 ---+--[aac_core: pfet_01v8 cross-coupled pair]--+--- T2      off-chip tank between T1, T2, CT
          |                                            |
          +--> [aac_detect: rectifier T1,T2 -> RECT] <--+
-                        replica at CT -> VREF, V90
+                        replica at CT -> string -> filtered VREF, V90
    CT ----[aac_core: PDB switch, nfet_01v8 tail, gate VTAIL]--- VSS
    RECT -> [aac_lpf] -> VDET
    VREF, VDET -> [aac_amp 5T OTA] -> VTAIL
    VDET, V90  -> [aac_cmp with hysteresis] -> COMP -> [ready_qual, CLK, PD] -> READY
-   ISET, PD -> [aac_bias] -> PARK, amplifier and comparator bias, setting-current lines, PDB
+   ISET, PD -> [aac_bias: pin block, release precharge] -> PARK, amplifier and comparator bias,
+                                                           setting-current lines, PDB, HOLD, COMP gate
 ```
 
 ## How it works
 
-The PMOS pair's current flows through the two tank halves and returns from the centre tap CT through a power-down switch and the NMOS tail, whose gate VTAIL is driven by the error amplifier. A full-wave rectifier of two source followers (gates at T1 and T2) gives RECT, whose average rises with the swing, and a two-pole filter turns it into VDET. A replica of the rectifier with both gates at CT gives REPS, the level that RECT would have at zero swing. The setting current I_SET, copied from the ISET pin, flows down a string of ten resistor units from VREF to REPS and is taken out again at REPS, so VREF sits I_SET R_SET above the zero-swing level and V90 one unit lower. The amplifier holds VDET at VREF. Because I_SET comes from a reference voltage across a resistor of the same kind on the host chip, the swing follows resistor ratios only.
+The PMOS pair's current flows through the two tank halves and returns from the centre tap CT through a power-down switch and the NMOS tail, whose gate VTAIL is driven by the error amplifier. A res_high_po of about 715 ohm in each cross-coupled gate path leaves the pair its gain at 260 MHz but none at 2.5 to 6 GHz, where bond wires and pads would otherwise start a second oscillation. A full-wave rectifier of two source followers (gates at T1 and T2) gives RECT, whose average rises with the swing, and a two-pole filter turns it into VDET. A replica of the rectifier with both gates at CT gives REPS, the level that RECT would have at zero swing. The setting current I_SET, copied from the ISET pin, flows down a string of ten resistor units to REPS and is taken out again at REPS, so the top of the string sits I_SET R_SET above the zero-swing level and the tap one unit lower. REPS carries CT's 2f ripple, as RECT does, so an RC of 19 kohm and 0.3 pF between the string and each of VREF and V90 removes it. The amplifier holds VDET at VREF. Because I_SET comes from a reference voltage across a resistor of the same kind on the host chip, the swing follows resistor ratios only.
 
 The comparator raises COMP once VDET passes V90. The ready qualifier synchronises COMP in two flops and raises READY after 32 cycles of the 50 MHz CLK, so READY follows COMP by 34 cycles (0.68 us). PD, or a synchronised low COMP, clears READY.
 
-In power-down every branch fed from VDD is off, the follower drains are opened so that RECT, REPS and VDET discharge, and VTAIL is parked at PARK, the gate voltage of a 1/60 replica of the tail carried by the ISET pin current. When PD falls, the tail conducts near half its Q = 10 current at once, the common-mode step starts the tank, and the amplifier moves VTAIL only by the remaining overdrive. The park level is low enough that a Q = 20 tank never passes the 1.98 V rating of the pair's gate oxide on the way up.
+In power-down every branch fed from VDD is off, the ISET pin is blocked, the follower drains are opened so that RECT, REPS and VDET discharge, and VTAIL is parked at PARK, the gate voltage of a 1/60 replica of the tail. With the pin blocked, the ISET node slowly discharges through its own diode, and PARK and VTAIL follow it.
+
+When PD falls, aac_bias first runs a release precharge. Boost units, which are copies of the same mirrors, bring the setting-current lines ISRC and ISNK and VTAIL to their levels, and the precharge ends when three current comparisons agree (ISRC against the ISET node, ISNK against ISRC, VTAIL against ISRC). This takes 80 to 120 ns after a long power-down. Only then does the core switch close, the detector and amplifier start and COMP get through. The tail then conducts near half its Q = 10 current at once, the common-mode step starts the tank, and the amplifier moves VTAIL only by the remaining overdrive. The park level is low enough that a Q = 20 tank never passes the 1.98 V rating of the pair's gate oxide on the way up.
 
 ## Pins
 
@@ -32,12 +35,14 @@ In power-down every branch fed from VDD is off, the follower drains are opened s
 | VSS | ground | |
 | T1, T2 | analog | tank ends |
 | CT | analog | tank centre tap, tail current return |
-| ISET | analog input | setting current, 10 uA nominal, sunk into a diode that stays connected in power-down |
+| ISET | analog input | setting current, 10 uA nominal, blocked in power-down |
 | PD | digital input | power-down, active high, asynchronous |
 | CLK | digital input | 50 MHz qualifier clock, may run in power-down |
 | READY | digital output | swing established, low in power-down |
 
-The host must derive ISET from a band-gap voltage across a res_high_po resistor (1.2 V across 120 kohm in the testbenches) and keep it flowing in power-down, because PARK is held by it. The tank's floating capacitor must be chosen so that it, the board capacitance and the macro's pin capacitance make 3.1 pF (2.91 pF with 0.3 pF of board capacitance per pin).
+The host must derive ISET from a band-gap voltage across a res_high_po resistor (1.2 V across 120 kohm in the testbenches), so that the swing follows resistor ratios only. The host may leave ISET flowing in power-down or stop it and restart it with PD low, because the macro blocks the pin while PD is high. The testbenches drive the pin from a PMOS mirror on its own 1.8 V supply with 0.3 pF of route. Hold PD high while VDD ramps up, because the precharge latch of aac_bias is cleared only by PD.
+
+The tank's floating capacitor must be chosen so that it, the board capacitance and the macro's pin capacitance make 3.1 pF (2.91 pF with 0.3 pF of board capacitance per pin). Pads on the chip side of the bond wires count too, by half a pad's capacitance (2.41 pF with 1 pF pads).
 
 ## Results
 
@@ -77,37 +82,31 @@ aac_detect is drawn by layout/aac_detect.tcl, a Magic script that places the PDK
 
 The picture is drawn from the GDS by doc/layout.py (`$PYTHON_EXE doc/layout.py` after `make layout`). The parts that set the swing are matched as follows.
 
-- The rectifier followers XF1 and XF2 (A) and the replica followers XF3 and XF4 (B) are sixteen single fingers of W = 5 um and L = 1 um in one row, ABBA BAAB ABBA BAAB, with a dummy finger at each end. Each follower's four fingers have their centroid at the centre of the row. Every finger has its source on the left. The source and drain tracks (RECT, REPS, DRECT, DREPL) run above the row and the gate tracks (T1, T2, CTF) below it.
+- The rectifier followers XF1 and XF2 (A) and the replica followers XF3 and XF4 (B) are sixteen fingers of W = 5 um and L = 1 um in one row, with a dummy finger at each end. The fingers sit in pairs that share a source, and the pairs run ABBA BAAB, each pair holding one finger of each follower on its side. Every follower's centroid is at the centre of the row, and the rectifier and replica have equal second moments. RECT runs on metal4 over its four source columns, with 8.8 fF of wiring.
 - The 34 resistor units and two dummies form one array of equal units. The rectifier and replica loads alternate unit by unit in two groups of twelve, mirrored about the centre, and the ten string units sit in the middle.
+- The reference filters XRFT (V90) and XRFR (VREF) lie end to end above the array, mirrored about the centre, and their capacitors XCFT and XCFR sit in the two top corners.
 - The sink copy XMSNK is left of the followers and the source copy XMSRC is right of them, in one well with the headers XHR and XHP. Each copy is drawn as single fingers of W = 10 um with a dummy finger at each end.
-- The replica gate filter XRG runs below the followers, and its capacitor XCG sits beside the resistor array.
 - A p-tap ring surrounds the block. Tap strips beside and below the follower row and above the sink copy keep every n-diffusion within the 15 um of the latch-up rule LU.2.
 
 Every port is labelled on metal in the top cell, and so is REPS, which the offset bench probes.
 
 | Label | Layer | Where |
 |---|---|---|
-| T1, T2 | metal2 | gate tracks below the follower row |
-| CT | metal1 | left end of XRG |
+| T1, T2, CT | metal2 | gate tracks below the follower row |
 | ISRC, ISNK, PD | metal2 | gate tracks of XMSRC, XMSNK and the headers |
-| RECT, REPS | metal2 | source tracks above the follower row |
-| VREF | metal2 | track from the string top to the XMSRC drains |
-| V90 | metal1 | strap between the two upper string units |
+| RECT | metal4 | over the rectifier's source columns |
+| REPS | metal2 | source track above the follower row |
+| VREF, V90 | metal4 | risers to the filter capacitors |
 | VDD | metal2 | track across the well |
 | VSS | metal1 | guard ring |
 
 The detector's own rows hold on the extracted block at every corner (`signoff run signoff/aac_detect.toml`). The bench sets T1, T2 and CT from a PMOS diode at the pair's current density, which gives the zero-swing common mode of the core at each corner, and takes ISRC and ISNK from the diodes of aac_bias fed from a reference across the kit resistor.
 
-| Figure | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| Zero-swing offset, RECT - REPS | -3 to 3 mV | -0.17 mV | -2.90 mV | 0.24 mV |
-| Setting level, VREF - REPS | 0.18 to 0.20 V | 0.191 V | 0.191 V | 0.191 V |
-| Area | | 4420 um2 | | |
-| Extracted wiring capacitance | | 234 fF | | |
+DETECT_TABLE
 
 Note that the offset at slow_cold is within 0.1 mV of its limit (-2.70 mV on the schematic). At slow_cold REPS is 0.135 V, so the sink copy XMSNK works with far less drain voltage than its diode and takes less than the source copy gives, and the difference flows in the replica load.
 
-The start-up bench at tt with the extracted detector (`signoff sim signoff/aac_osc.toml startup --corner tt`) gives a swing of 0.778 V against 0.806 V with the schematic detector, READY at 0.715 us and a swing error at READY of 0.002%. The drawn detector has 16.7 fF of wiring on RECT, and its single-finger followers have twice the source area of the schematic's four-finger devices. Both add capacitance at RECT, which holds RECT nearer the peaks, raises the detector's gain and so lowers the swing.
+The drawn detector lowers the swing by about 1% against its schematic at tt (0.804 V against 0.812 V, `signoff sim signoff/aac_osc.toml startup --corner tt`, before the amplifier and comparator were re-sized), because its extracted capacitance at RECT holds RECT nearer the peaks and raises the detector's gain.
 
 ## Using it
 

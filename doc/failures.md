@@ -101,3 +101,7 @@ In sample 9 of the 30 seeded samples at tt, COMP stayed low for the whole 1.2 us
 ## False COMP at fast_hot from a faster VDET
 
 With R2 of aac_lpf cut from 33 to 10.7 kohm to hold the filter's lower pole above 10 times the crossover, VDET rose faster than V90 when the detector was enabled with the tank still at rest. At fast_hot VDET reached 0.78 V while V90 was at 0.68 V, and COMP rose for 33 ns about 15 ns after release of the core (startup bench). V90 reaches its level through the setting string and its own filter, about 11 ns, and VDET through the two filter sections, about 7 ns. The comparator now sees VDET through one more pole of about 10 ns (19 kohm and 0.5 pF inside aac_cmp), which leaves the loop's filter as it is.
+
+## Shorting the zero resistor during the precharge
+
+To let the precharge charge the compensation capacitor's plate along with VTAIL, an NMOS switch shorted the 2.6 kohm zero resistor while the amplifier was parked. VTAIL then ended the precharge 40.5 mV above the settled park level at tt, against the 40 mV row, where it was 30 mV without the switch (precharge bench, schematic). The boost units settle VTAIL through the whole 4.6 pF, so they end later and further from their level. The switch was removed.
