@@ -9,7 +9,7 @@ VBG bg 0 1.2
 Xiset iset bg 0 iset_source
 Xtank t1 t2 ct 0 tank
 
-* power-down released at 10 ns, settled by about 0.7 us
+* power-down released at 10 ns, settled by about 0.7 us, READY by about 1.2 us
 VPD pdsrc 0 PWL(0 {vdd} 10n {vdd} 10.1n 0)
 RPD pdsrc pd 50
 VCLK clksrc 0 PULSE(0 {vdd} 5n 100p 100p 9.9n 20n)
@@ -20,7 +20,7 @@ CREADY ready 0 5f
 
 * swing over the last 50 cycles
 .save v(t1) v(t2) v(ready) v(pd)
-.tran 20p 1.2u
+.tran 20p 1.5u
 .control
 set wr_singlescale
 set wr_vecnames
@@ -29,7 +29,7 @@ let diff = v(t1) - v(t2)
 let ready = v(ready)
 let pd = v(pd)
 wrdata mismatch.dat ready pd
-meas tran swing_pp pp diff from=1.0077u to=1.2u
+meas tran swing_pp pp diff from=1.3077u to=1.5u
 let swing_v = swing_pp / 2
 print swing_v
 quit

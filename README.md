@@ -46,33 +46,41 @@ The tank's floating capacitor must be chosen so that it, the board capacitance a
 
 ## Results
 
-Every figure below comes from the schematic netlists with estimated wire loads and junction areas, run by `signoff run signoff/aac_osc.toml` (the whole sign-off, as `make test` runs it) over tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low). They were made before aac_detect was drawn. The whole-circuit benches now simulate the extracted aac_detect (see Layout of aac_detect below), and the other blocks are still schematics. The logic in these runs is the d_cosim view of rtl/ready_qual.sv.
+The figures below come from `signoff run signoff/aac_osc.toml` (the whole sign-off, as `make test` runs it) over tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low). aac_detect is the extracted layout in every whole-circuit run, and the other blocks are schematics with estimated wire loads and junction areas. The logic is the d_cosim view of rtl/ready_qual.sv. The run was made just before a switch across the amplifier's zero resistor was dropped; the precharge rows are from `signoff sim signoff/aac_osc.toml precharge --corner tt,slow_cold,fast_hot` after that change. Every row of the design is met; the model, logic bench and flow rows are not built yet (signoff/pending).
 
 | Figure | Limit | Result | Worst at | Bench | Source |
 |---|---|---|---|---|---|
-| Swing, Q = 10 | 0.70 to 0.90 V | 0.785 to 0.837 V | slow_cold, fast_hot | startup | schematic |
-| Swing at tt | 0.70 to 0.90 V | 0.809 V | tt | startup | schematic |
-| Swing deviation over Q = 6 and 20, tt | at most 5% (stretch 3%) | 1.28% | tt | qsweep | schematic |
-| Swing sigma over mean, 30 samples | at most 2% | 1.84% | tt | mismatch | schematic |
-| READY after release | at most 2 us | 0.78 to 0.88 us (1.04 to 1.08 us at Q = 6) | slow_cold | startup | schematic |
-| Swing error at READY | at most 5% | 0.05% | fast_hot | startup | schematic |
-| Overshoot after a 10% ISET step | at most 20% | 0.39% | slow_cold | step | schematic |
-| Overshoot after a 10% ISET step, Q = 20 | at most 20% (own row) | 14.4% | slow_cold | step | schematic |
-| Envelope ripple after the steps, Q = 20 | at most 2% | 0.06% | fast_hot | step | schematic |
-| Settled swing, Q = 6 | at least 0.70 V | 0.782 V | slow_cold | startup | schematic |
-| Frequency | 250 to 270 MHz | 256.5 to 261.0 MHz | fast_hot | startup | schematic |
-| Power-down current from VDD, clock running | at most 1 uA | 0.39 uA | fast_hot | pd | schematic |
-| Power-down current with the ISET pin counted | at most 1 uA (own row) | 11.6 uA, not met | fast_hot | pd | schematic |
-| Peak swing after release, Q = 20 | at most 1.98 V (own row) | 1.14 to 1.47 V | fast_hot | startup | schematic |
-| Active power, Q = 10 | at most 3.6 mW | 1.22 mW | tt | startup | schematic |
+| Swing, Q = 10 | 0.70 to 0.90 V | 0.797 to 0.848 V | fast_hot | startup | extracted detector |
+| Swing at tt | 0.70 to 0.90 V | 0.819 V | tt | startup | extracted detector |
+| Swing deviation over Q = 6 and 20, tt | at most 5% (stretch 3%) | 0.92% | tt | qsweep | extracted detector |
+| Swing sigma over mean, 30 samples | at most 2% | 1.54% | tt | mismatch | extracted detector |
+| READY after release | at most 2 us | 1.00 to 1.18 us | slow_cold | startup | extracted detector |
+| READY, ISET restarted 100 ns after release, and after a 1 us PD pulse | at most 2 us (own row) | 0.89 to 1.34 us | slow_cold | startup | extracted detector |
+| Swing error at READY | at most 5% | 0.05% (0.12% in the host cases) | fast_hot | startup | extracted detector |
+| COMP rises before the swing, READY drops | 0 (own rows) | 0, 0 in every host case and sample | | startup, mismatch | extracted detector |
+| Overshoot after a 10% ISET step | at most 20% | 0.34% | fast_hot | step | extracted detector |
+| Overshoot after a 10% ISET step, Q = 20 | at most 10% (own row) | 0.48% | slow_cold | step | extracted detector |
+| Envelope ripple after the steps, Q = 20 | at most 2% | 0.10% | fast_hot | step | extracted detector |
+| Phase margin, Q = 20 | at least 60 degrees (own row) | 63.5 degrees | slow_cold | loop | schematic |
+| Crossover, Q = 10, tt | 1 to 1.5 MHz (own row) | 1.09 MHz | tt | loop | schematic |
+| Settled swing, Q = 6 | at least 0.70 V | 0.793 V | slow_cold | startup | extracted detector |
+| Frequency | 250 to 270 MHz | 253.7 to 259.0 MHz | fast_hot | startup | extracted detector |
+| Swing at the pins and across the tank, three packages | 0.70 to 0.90 V (own rows) | 0.799 to 0.850 V, 0.793 to 0.845 V | fast_hot | startup | extracted detector |
+| Frequency, three packages | 250 to 270 MHz (own row) | 251.2 to 255.7 MHz | fast_hot | startup | extracted detector |
+| 2f ripple on VDET, VREF, V90 | at most 5 mV pp (own rows) | 4.09, 1.81, 1.66 mV | fast_hot, tt | startup | extracted detector |
+| Power-down current, VDD and ISET pin, clock running | at most 1 uA | 0.292 uA | fast_hot | pd | schematic logic view |
+| Peak swing after release, Q = 20, three host cases | at most 1.98 V (own row) | 1.10 to 1.45 V | fast_hot | startup | extracted detector |
+| Release precharge after 1 ms of power-down | at most 300 ns (own row) | 93 to 117 ns | slow_cold | precharge | schematic |
+| VTAIL against PARK at the end of the precharge | at most 40 mV (own row) | 30 mV | tt | precharge | schematic |
+| Active power, Q = 10 | at most 3.6 mW | 1.22 mW | tt | startup | extracted detector |
+
+The 30-sample spread meets its row but not the 1.5% aimed for, and two figures at the crossings miss a budget (doc/mismatch.md, doc/crossings.md); both are listed in signoff/pending. The power-down current counts the d_cosim view of the logic, which draws nothing, so the logic's leakage is not counted until the routed gate netlist exists.
 
 ![Start-up at tt](doc/startup_tt.png)
 
 ![Envelope after ISET steps](doc/step_envelope.png)
 
-Both plots are drawn by doc/plots.py from fresh startup and step runs (`make plots`, which needs matplotlib), from the schematic.
-
-The model, the logic's own bench and flow, and the phase-noise estimate are not built yet, so their rows stand open in signoff/pending, which also lists the ISET current in power-down and every part still to be built.
+Both plots were drawn by doc/plots.py (`make plots`, which needs matplotlib) from startup and step runs of the first-cut schematic, before the precharge, the drawn detector and the re-sized loop. They have not been redrawn since.
 
 ## Layout of aac_detect
 
@@ -102,7 +110,12 @@ Every port is labelled on metal in the top cell, and so is REPS, which the offse
 
 The detector's own rows hold on the extracted block at every corner (`signoff run signoff/aac_detect.toml`). The bench sets T1, T2 and CT from a PMOS diode at the pair's current density, which gives the zero-swing common mode of the core at each corner, and takes ISRC and ISNK from the diodes of aac_bias fed from a reference across the kit resistor.
 
-DETECT_TABLE
+| Figure | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Zero-swing offset, RECT - REPS | -3 to 3 mV | -0.17 mV | -2.90 mV | 0.24 mV |
+| Setting level, VREF - REPS | 0.18 to 0.20 V | 0.191 V | 0.191 V | 0.191 V |
+| Area | | 3883 um2 | | |
+| Extracted wiring capacitance | | 231.7 fF | | |
 
 Note that the offset at slow_cold is within 0.1 mV of its limit (-2.70 mV on the schematic). At slow_cold REPS is 0.135 V, so the sink copy XMSNK works with far less drain voltage than its diode and takes less than the source copy gives, and the difference flows in the replica load.
 
@@ -110,25 +123,36 @@ The drawn detector lowers the swing by about 1% against its schematic at tt (0.8
 
 ## Using it
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog, Python 3 with numpy and pytest, and `signoff`, the sign-off command that judges every row of signoff/aac_osc.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list.
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog, Magic, Netgen and KLayout, Python 3 with numpy and pytest, and `signoff`, the sign-off command that judges every row of signoff/aac_osc.toml and signoff/aac_detect.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make run` | simulates the start-up at tt and prints swing, frequency, ready time and power |
-| `make test` | runs the project's own tests, then `signoff run signoff/aac_osc.toml` whole |
+| `make run` | draws aac_detect, then simulates the start-up at tt and prints swing, frequency, ready time and power |
+| `make layout` | draws aac_detect into build/layout/ |
+| `make test` | runs the project's own tests, then `signoff run` whole on each configuration in signoff/ |
 | `signoff sim signoff/aac_osc.toml BENCH --corner tt,slow_cold,fast_hot` | runs one bench at the named corners |
 
-`make test` takes about 6 minutes on 8 cores. CPU time of one run of each bench, measured on this project's machine, is below. A whole sign-off runs 9 startup, 6 step, 30 mismatch, one qsweep and one pd run.
+`make test` takes about 20 minutes on 8 cores. A whole sign-off of aac_osc runs 33 startup, 6 step, 30 mismatch, 4 loop, 3 precharge, one qsweep and one pd run. The wall time of one run of each bench, with 8 runs sharing the 8 cores of this project's machine, is below.
 
-| Bench | Simulated | CPU time of one run |
+| Bench | Simulated | Wall time of one run |
 |---|---|---|
-| startup | 3 us | 60 s |
-| step | 3 us | 59 s |
-| qsweep | 1.4 us, three analog cores | 86 s |
-| mismatch | 1.2 us | 23 s |
-| pd | 1.5 us | 11 s |
+| startup | 2.5 us (3.5 us with the PD pulse) | 134 s on average, 175 s at most |
+| step | 3 us | 138 s |
+| qsweep | 1.4 us, three analog cores | 238 s |
+| loop | 1.3 us and an AC sweep | 94 s |
+| mismatch | 1.2 us | 56 s |
+| pd | 1.5 us | 23 s |
+| precharge | 1 ms of power-down, then the release | 11 s |
 
 Block benches that no row uses are amp_range and cmp_hyst (aac_amp and aac_cmp over their input range), detect_dc (core and detector at zero swing) and pd_pulse (power-down asserted while oscillating, then released). Run them with `signoff sim`.
+
+Records too long for CI are make targets, and their results are kept in doc/:
+
+| Command | Record |
+|---|---|
+| `make mismatch-long` | the mismatch bench with 100 samples, doc/mismatch.md |
+| `make mismatch-contributors` | each matched group's share of the swing spread, doc/mismatch.md |
+| `make crossings` | each block's bench at the crossings of the specification's ranges, doc/crossings.md |
 
 ## Files
 
@@ -137,8 +161,8 @@ Block benches that no row uses are amp_range and cmp_hyst (aac_amp and aac_cmp o
 | netlist/ | one hand-written SPICE subcircuit a block, aac_osc.spice wiring them with the wire loads, ready_qual.spice (the d_cosim view) |
 | rtl/ | ready_qual.sv and its co-simulation wrapper |
 | benches/ | ngspice testbenches and the reference tank and ISET source (tank.spice) |
-| measure/ | envelope, swing, ready-time and step measurements run after the benches |
-| tests/ | tests of the measurement code and of the logic |
+| measure/ | envelope, swing, ready-time, step and loop-gain measurements run after the benches |
+| tests/ | tests of the measurement code and of the logic, and the planted faults (tests/faults/) |
 | layout/ | the Magic script that draws aac_detect |
 | signoff/ | the configurations, the locked limits and the pending list |
-| doc/ | the design review, the design failures met so far, and the plot and layout picture scripts |
+| doc/ | the design review, the design failures met so far, the mismatch and crossing records with their scripts, and the plot and layout picture scripts |

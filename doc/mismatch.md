@@ -37,3 +37,9 @@ After sizing:
 | all devices of the macro | 3.04 | 1.31 |
 
 The groups do not add exactly in squares, because 100 samples estimate each sigma within about 7%.
+
+## Transient runs
+
+`signoff run signoff/aac_osc.toml` (30 seeded samples at tt, schematic blocks with the extracted aac_detect) gives a swing sigma over mean of 1.54%, against the 2% row. That meets the row but not the 1.5% aimed for, so the margin stays open. A second attempt, a tail of 8 uA in aac_amp with a 5.4 pF compensation capacitor, kept 64.7 degrees of phase margin at slow_cold with Q = 20, but moved READY past the end of the 1.2 us mismatch deck in 25 of 30 samples, and was not taken.
+
+`make mismatch-long` (100 samples, same netlists, 1.2 us deck) gave no figure: in 15 of the 100 samples READY rose after the deck's end, which the mismatch measurement refuses, so swing and READY drops were not judged. The deck now runs 1.5 us, and the 100-sample run has to be repeated with it.
