@@ -38,9 +38,10 @@ SHOWN = {
     "cmp_hyst": ["cmp_hyst_mv", "cmp_hyst_low_mv", "cmp_hyst_top_mv", "cmp_offset_mv",
                  "cmp_delay_ns", "cmp_pd_current_na", "cmp_release_ns"],
     "precharge": ["precharge_ns", "vtail_err_mv", "iref_drop_mv"],
-    "loop": ["crossover_mhz", "phase_margin_deg", "filter_pole_mhz", "env_gain", "detector_slope"],
+    "loop": ["crossover_mhz", "phase_margin_deg", "filter_corner_mhz", "filter_lag_deg", "env_gain", "detector_slope"],
 }
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$")
+# a print line, or a .meas line with its "at=" or "from= to=" after the value
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)(?:\s+(?:at|from|to)\s*=.*)?\s*$")
 
 
 def header(process, vdd, temp, res, cap):
@@ -102,12 +103,17 @@ def run(bench, crossing, folder):
         (work / "post.log").write_text(post.stdout + post.stderr)
         output += post.stdout
         failed = post.returncode != 0
+    return bench, crossing, parse_figures(output), bool(failed)
+
+
+def parse_figures(output):
+    """Named figures of a bench's printed output; other lines are not figures."""
     figures = {}
     for line in output.splitlines():
         match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
-    return bench, crossing, figures, bool(failed)
+    return figures
 
 
 def main():
@@ -128,6 +134,7 @@ def main():
 
     # print one table a bench
     failures = 0
+    missing = []
     for bench in args.benches:
         rows = [result for result in results if result[0] == bench]
         names = SHOWN.get(bench) or sorted({name for _, _, figures, _ in rows for name in figures})
@@ -139,12 +146,16 @@ def main():
             for crossing in CROSSINGS:
                 figures = next(figures for b, c, figures, _ in rows if c == crossing)
                 cells.append(f"{figures[name]:.4g}" if name in figures else "none")
+                if name not in figures:
+                    missing.append(f"{bench} at {crossing}: {name} not printed")
             print(f"| {name} | " + " | ".join(cells) + " |")
         for _, crossing, _, failed in rows:
             if failed:
                 failures += 1
                 print(f"\n{bench} at {crossing}: ngspice failed, see {folder / crossing / bench / 'run.log'}")
-    sys.exit(1 if failures else 0)
+    for line in missing:
+        print(f"\n{line}")
+    sys.exit(1 if failures or missing else 0)
 
 
 if __name__ == "__main__":

@@ -12,12 +12,12 @@ XM1 MIRROR INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 AD=2.32 AS=2.32
 XM2 OUT INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  $ matched to XM1
 
 * mirror load
-XM3 MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  $ long L for load matching and output resistance, small enough to keep the mirror pole near 25 MHz
-XM4 OUT MIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  $ matched to XM3
+XM3 MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  $ W/L of 0.5 and 32 um2 halve the load's share of the swing mismatch, mirror pole near 9 MHz
+XM4 OUT MIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  $ matched to XM3
 
 * compensation
 XCC ZERO VSS sky130_fd_pr__cap_mim_m3_1 W=43 L=43  $ 3.7 pF with the tail gate puts the loop crossover near 1.1 MHz at Q = 10 and tt
-XRZ OUT ZERO VSS sky130_fd_pr__res_high_po W=1.41 L=10  $ 2.6 kohm, zero near 17 MHz adds about 7 degrees at the Q = 20 crossover at slow_cold
+XRZ OUT ZERO VSS sky130_fd_pr__res_high_po W=1.41 L=26  $ about 6.7 kohm, zero near 6.4 MHz returns the mirror pole's phase and holds 62 degrees at Q = 20 with ss devices and low passives
 
 * power-down switches
 XMS1 IBIAS PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58  $ pulls the bias gate to VDD, minimum size
