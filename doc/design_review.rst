@@ -119,7 +119,7 @@ Findings after the first cut
    * - 13
      - The phase-margin budget does not give the overshoot that it claims, and the first cut had 14.4% overshoot at Q = 20 and slow_cold.
      - medium
-     - A 2.6 kohm resistor in series with the amplifier's compensation capacitor (3.7 pF) sets a zero near 17 MHz, and the crossover is 1.1 MHz at Q = 10 and tt.
+     - A resistor of about 6.7 kohm in series with the amplifier's compensation capacitor (3.7 pF) sets a zero near 6.4 MHz, and the crossover is 1.1 MHz at Q = 10 and tt.
      - The project's rows overshoot_q20 (at most 10%) at every corner (step bench) and loop_phase_margin (at least 60 degrees at Q = 20, at every corner, loop bench), and loop_crossover_q10 at tt.
    * - 14
      - With bond wires of 1.5 nH or more the pair oscillates at 3.6 to 4.8 GHz in the loop of the bond wires and the pads, and the loop regulates that mode.

@@ -2,7 +2,7 @@
 
 Each block's shortest bench was run once at the crossings of the specification's ranges by `make crossings` (doc/crossings.py), on the schematics (aac_detect too), outside CI. The script's output is pasted below as it printed. Crossings: slow_cold (ss, 1.62 V, -40 C, passives high), ff at 1.62 V and 85 C (passives low), ss at 1.98 V and -40 C (passives high), ss with passives low (1.62 V, -40 C) and ff with passives high (1.98 V, 85 C). The loop bench runs with a tank Q of 20.
 
-Every block works at every crossing. Two figures miss a budget there: the loop's phase margin is 59.3 degrees at ss with passives low against the 60 degrees budgeted at slow_cold (no row holds it at this crossing), and the zero-swing offset of detect_dc is -3.18 mV there, beyond the -3 mV of the drawn detector's own row (that row is judged on the extracted block at the three sign-off corners only). Both are listed here and not yet mended. In amp_range the figures marked none were not printed by the bench at any crossing, so its gain and output range were not checked there.
+Every block works at every crossing. The loop's phase margin at ss with low passives was 59.3 degrees with the first compensation, below the 60 degrees budgeted at slow_cold; it is 62.0 degrees since the zero resistor went to about 6.7 kohm (doc/failures.md). One figure is listed and not mended: the zero-swing offset RECT - REPS of detect_dc is -3.18 mV at ss with low passives, beyond the -3 mV of the drawn detector's own row, which is judged on the extracted block at tt, slow_cold and fast_hot only (-2.90 mV extracted at slow_cold). At zero swing REPS sits at 0.129 V there, so the setting sink copy XMSNK works at 0.13 V of drain voltage against 0.68 V on its diode XND in aac_bias. An operating point of detect_dc at this crossing gives 11.17 uA in XMSNK against 11.92 uA in XND and 11.96 uA in the source copy XMSRC, and the 0.8 uA left over flows into the replica's load and lifts REPS. In regulation the common mode is about 0.2 V higher, and the swing rows at slow_cold are met. Matching the drain voltages (a cascode on the sink copy, or a diode at REPS's level) would mend it, but it changes aac_detect's drawn array and the precharge senses sized on that diode, so it is listed here instead. The smallest amplifier gain, 23.4 dB at ff with 1.62 V, is at the lowest input of the swept range (0.3 V), which only slow_cold reaches; the loop bench's DC loop gain there is 50.5 dB.
 
 ### detect_dc
 
@@ -20,14 +20,14 @@ Every block works at every crossing. Two figures miss a budget there: the loop's
 
 | Figure | slow_cold | ff_1v62_85c | ss_1v98_m40c | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|
-| amp_gain_min_db | none | none | none | none | none |
-| amp_offset_mv | 0.1484 | 0.788 | -0.1239 | 0.1484 | 0.7114 |
-| amp_out_max_v | none | none | none | none | none |
-| amp_out_min_v | none | none | none | none | none |
-| amp_steer_min_v | none | none | none | none | none |
-| amp_ugf_mhz | 0.3771 | 0.4791 | 0.5848 | 0.459 | 0.4209 |
-| amp_slew_vus | 0.8174 | 0.9869 | 0.8264 | 1.001 | 0.8182 |
-| amp_pd_current_na | 0.00598 | 0.01269 | 0.008572 | 0.00598 | 0.01555 |
+| amp_gain_min_db | 43.75 | 23.39 | 45.03 | 43.75 | 30.28 |
+| amp_offset_mv | -0.05627 | 0.2046 | -0.2847 | -0.05627 | 0.1628 |
+| amp_out_max_v | 1.253 | 0.9444 | 1.307 | 1.253 | 0.9978 |
+| amp_out_min_v | 0.03822 | 0.07638 | 0.03819 | 0.03822 | 0.07457 |
+| amp_steer_min_v | 1.215 | 0.868 | 1.271 | 1.215 | 0.9253 |
+| amp_ugf_mhz | 0.3771 | 0.4785 | 0.5867 | 0.4583 | 0.4211 |
+| amp_slew_vus | 0.8159 | 0.9805 | 0.8249 | 0.9983 | 0.8135 |
+| amp_pd_current_na | 0.00598 | 0.01269 | 0.008575 | 0.00598 | 0.01554 |
 
 ### cmp_hyst
 
@@ -45,16 +45,17 @@ Every block works at every crossing. Two figures miss a budget there: the loop's
 
 | Figure | slow_cold | ff_1v62_85c | ss_1v98_m40c | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|
-| precharge_ns | 113.7 | 100 | 105.6 | 88.51 | 132 |
-| vtail_err_mv | 21.73 | 1.478 | 30.81 | 13.69 | 0.9631 |
-| iref_drop_mv | 409.3 | 608.3 | 408.6 | 440.2 | 565.4 |
+| precharge_ns | 117.4 | 99.81 | 99.29 | 88.63 | 137.6 |
+| vtail_err_mv | 12 | 20.98 | 6.543 | 9.683 | 36.16 |
+| iref_drop_mv | 409.2 | 608 | 408.6 | 440.1 | 565.2 |
 
 ### loop
 
 | Figure | slow_cold | ff_1v62_85c | ss_1v98_m40c | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|
-| crossover_mhz | 1.976 | 0.8935 | 2.028 | 2.33 | 0.7663 |
-| phase_margin_deg | 63.94 | 78.92 | 63.31 | 59.28 | 80.79 |
-| filter_pole_mhz | none | none | none | none | none |
-| env_gain | 13.8 | 7.565 | 13.78 | 13.72 | 7.457 |
-| detector_slope | 0.2784 | 0.2661 | 0.2775 | 0.2766 | 0.2723 |
+| crossover_mhz | 2.05 | 0.8969 | 2.111 | 2.352 | 0.7721 |
+| phase_margin_deg | 69.63 | 79.9 | 68.87 | 62.02 | 83.39 |
+| filter_corner_mhz | 12.89 | 16.82 | 13.2 | 19.29 | 11.59 |
+| filter_lag_deg | 9.75 | 3.253 | 9.839 | 7.406 | 4.113 |
+| env_gain | 13.8 | 7.582 | 13.82 | 13.72 | 7.481 |
+| detector_slope | 0.2786 | 0.2666 | 0.2775 | 0.2767 | 0.272 |

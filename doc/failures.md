@@ -105,3 +105,11 @@ With R2 of aac_lpf cut from 33 to 10.7 kohm to hold the filter's lower pole abov
 ## Shorting the zero resistor during the precharge
 
 To let the precharge charge the compensation capacitor's plate along with VTAIL, an NMOS switch shorted the 2.6 kohm zero resistor while the amplifier was parked. VTAIL then ended the precharge 40.5 mV above the settled park level at tt, against the 40 mV row, where it was 30 mV without the switch (precharge bench, schematic). The boost units settle VTAIL through the whole 4.6 pF, so they end later and further from their level. The switch was removed.
+
+## Crossing table missing the amplifier's range
+
+The first crossings table printed "none" for the gain, output range and steering figures of amp_range at every crossing. doc/crossings.py took only lines of the form `name = value`, and ngspice prints a `.meas` result with its `at=` or `from= to=` after the value. The figure pattern now accepts those, a figure missing from a bench's output fails the script, and tests/test_crossings.py checks both.
+
+## Phase margin at ss with low passives
+
+At ss with resistors and capacitors low (1.62 V, -40 C), the loop bench gave 59.3 degrees at Q = 20, below the 60 degrees budgeted at slow_cold. Low capacitors raise the crossover to 2.3 MHz and low resistors push the compensation zero up to about 20 MHz. The zero resistor went from 2.6 to about 6.7 kohm together with the longer mirror load, which gives 62.0 degrees there (make crossings, schematic).

@@ -22,7 +22,7 @@ Before sizing (first-cut amplifier with a W L of 26 um2 input pair, host source 
 
 The amplifier's input pair was the largest term, so its W L went from 26 to 64 um2 at the same W/L of 1, which keeps its gm/Id. Its larger gate capacitance on VDET moved the filter's lower pole down, so R2 of aac_lpf was cut to hold the pole above 10 times the Q = 20 crossover. A larger mirror load (36 um2) was tried as well, but its pole near 10 MHz cost 3 degrees of phase margin at slow_cold with Q = 20, so the load stayed at 16 um2.
 
-After sizing:
+After the first sizing (the mirror load still 16 um2, the I_SET mirrors of aac_bias in one group):
 
 | Group | Input-referred sigma (mV) | Swing sigma over mean (%) |
 |---|---|---|
@@ -36,10 +36,35 @@ After sizing:
 | amplifier bias and tail | 0.22 | 0.10 |
 | all devices of the macro | 3.04 | 1.31 |
 
+The mirror load then led. Its share went down with a load of W = 4 um and L = 8 um (32 um2 at a W/L of 0.5), which halves both its threshold spread and its gm against the pair's. Its pole moves from about 25 MHz to 9 MHz and cost 2.8 degrees at slow_cold with Q = 20, so the compensation resistor went from 2.6 to about 6.7 kohm, which puts the zero near 6.4 MHz. The loop bench then gives 69.6 degrees at slow_cold with Q = 20 and 62.0 degrees at ss with low passives (doc/crossings.md), and 1.10 MHz of crossover at tt with Q = 10. The I_SET group of aac_bias is now split by pair.
+
+After the second sizing, as built:
+
+| Group | Input-referred sigma (mV) | Swing sigma over mean (%) |
+|---|---|---|
+| follower quad | 0.84 | 0.36 |
+| R_L strings | 0.33 | 0.14 |
+| setting string R_SET | 0.57 | 0.24 |
+| setting source and sink copies | 1.37 | 0.59 |
+| I_SET diode and its copy in aac_bias | 0.88 | 0.38 |
+| source diode and its sink copy in aac_bias | 1.36 | 0.58 |
+| sink diode in aac_bias | 0.37 | 0.16 |
+| other devices of aac_bias | 0.54 | 0.23 |
+| amplifier input pair | 1.40 | 0.60 |
+| amplifier mirror load | 1.09 | 0.47 |
+| amplifier bias and tail | 0.29 | 0.12 |
+| all devices of the macro | 2.69 | 1.15 |
+
 The groups do not add exactly in squares, because 100 samples estimate each sigma within about 7%.
 
 ## Transient runs
 
-`signoff run signoff/aac_osc.toml` (30 seeded samples at tt, schematic blocks with the extracted aac_detect) gives a swing sigma over mean of 1.54%, against the 2% row. That meets the row but not the 1.5% aimed for, so the margin stays open. A second attempt, a tail of 8 uA in aac_amp with a 5.4 pF compensation capacitor, kept 64.7 degrees of phase margin at slow_cold with Q = 20, but moved READY past the end of the 1.2 us mismatch deck in 25 of 30 samples, and was not taken.
+Three sizings were run through the mismatch bench (30 seeded samples at tt, schematic blocks with the extracted aac_detect):
 
-`make mismatch-long` (100 samples, same netlists, 1.2 us deck) gave no figure: in 15 of the 100 samples READY rose after the deck's end, which the mismatch measurement refuses, so swing and READY drops were not judged. The deck now runs 1.5 us, and the 100-sample run has to be repeated with it.
+| Attempt | Swing sigma over mean | Result |
+|---|---|---|
+| Amplifier pair 64 um2, load 16 um2 (`signoff run signoff/aac_osc.toml`) | 1.54% | meets the 2% row, not the 1.5% aimed for |
+| Also a tail of 8 uA and a 5.4 pF compensation capacitor | not judged | 64.7 degrees at slow_cold with Q = 20, but READY came after the end of the then 1.2 us deck in 25 of 30 samples, not taken |
+| Load 32 um2 at W/L of 0.5, zero resistor 6.7 kohm (`signoff sim signoff/aac_osc.toml mismatch --corner tt`) | 1.30% | taken, READY drops 0 in every sample |
+
+`make mismatch-long` runs the same bench on 100 seeded samples (`signoff sim signoff/aac_osc.toml mismatch --corner tt --samples 100 --out build/mismatch-long`, the sizing as built). It gives a swing sigma over mean of 1.12%, swings from 0.798 to 0.843 V, and no READY drop in any sample. An earlier run of the 1.2 us deck gave no figure, because READY rose after the deck's end in 15 of the 100 samples, which the measurement refuses. The deck now runs 1.5 us.
