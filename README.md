@@ -46,32 +46,32 @@ The tank's floating capacitor must be chosen so that it, the board capacitance a
 
 ## Results
 
-The figures below come from `signoff run signoff/aac_osc.toml` (the whole sign-off, as `make test` runs it) over tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low). aac_detect is the extracted layout in every whole-circuit run, and the other blocks are schematics with estimated wire loads and junction areas. The logic is the d_cosim view of rtl/ready_qual.sv. The run was made just before a switch across the amplifier's zero resistor was dropped; the precharge rows are from `signoff sim signoff/aac_osc.toml precharge --corner tt,slow_cold,fast_hot` after that change. Every row of the design is met; the model, logic bench and flow rows are not built yet (signoff/pending).
+The figures below come from `signoff run signoff/aac_osc.toml` (the whole sign-off, as `make test` runs it, in CI on a clean clone of the commit that recorded the third mismatch sizing) over tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low). aac_detect is the extracted layout in every whole-circuit run, and the other blocks are schematics with estimated wire loads and junction areas. The logic is the d_cosim view of rtl/ready_qual.sv. Every row of the design is met; the model, logic bench and flow rows are not built yet (signoff/pending).
 
 | Figure | Limit | Result | Worst at | Bench | Source |
 |---|---|---|---|---|---|
-| Swing, Q = 10 | 0.70 to 0.90 V | 0.797 to 0.848 V | fast_hot | startup | extracted detector |
-| Swing at tt | 0.70 to 0.90 V | 0.819 V | tt | startup | extracted detector |
-| Swing deviation over Q = 6 and 20, tt | at most 5% (stretch 3%) | 0.92% | tt | qsweep | extracted detector |
-| Swing sigma over mean, 30 samples | at most 2% | 1.54% | tt | mismatch | extracted detector |
-| READY after release | at most 2 us | 1.00 to 1.18 us | slow_cold | startup | extracted detector |
-| READY, ISET restarted 100 ns after release, and after a 1 us PD pulse | at most 2 us (own row) | 0.89 to 1.34 us | slow_cold | startup | extracted detector |
-| Swing error at READY | at most 5% | 0.05% (0.12% in the host cases) | fast_hot | startup | extracted detector |
+| Swing, Q = 10 | 0.70 to 0.90 V | 0.798 to 0.850 V | fast_hot | startup | extracted detector |
+| Swing at tt | 0.70 to 0.90 V | 0.821 V | tt | startup | extracted detector |
+| Swing deviation over Q = 6 and 20, tt | at most 5% (stretch 3%) | 0.89% | tt | qsweep | extracted detector |
+| Swing sigma over mean, 30 samples | at most 2% | 1.30% (1.12% on 100 samples, doc/mismatch.md) | tt | mismatch | extracted detector |
+| READY after release | at most 2 us | 1.08 to 1.16 us | slow_cold | startup | extracted detector |
+| READY, ISET restarted 100 ns after release, and after a 1 us PD pulse | at most 2 us (own row) | 0.97 to 1.32 us | slow_cold | startup | extracted detector |
+| Swing error at READY | at most 5% | 0.08% (0.10% in the host cases) | fast_hot | startup | extracted detector |
 | COMP rises before the swing, READY drops | 0 (own rows) | 0, 0 in every host case and sample | | startup, mismatch | extracted detector |
-| Overshoot after a 10% ISET step | at most 20% | 0.34% | fast_hot | step | extracted detector |
+| Overshoot after a 10% ISET step | at most 20% | 0.35% | fast_hot | step | extracted detector |
 | Overshoot after a 10% ISET step, Q = 20 | at most 10% (own row) | 0.48% | slow_cold | step | extracted detector |
 | Envelope ripple after the steps, Q = 20 | at most 2% | 0.10% | fast_hot | step | extracted detector |
-| Phase margin, Q = 20 | at least 60 degrees (own row) | 63.5 degrees | slow_cold | loop | schematic |
-| Crossover, Q = 10, tt | 1 to 1.5 MHz (own row) | 1.09 MHz | tt | loop | schematic |
-| Settled swing, Q = 6 | at least 0.70 V | 0.793 V | slow_cold | startup | extracted detector |
+| Phase margin, Q = 20 | at least 60 degrees (own row) | 69.2 degrees | slow_cold | loop | schematic |
+| Crossover, Q = 10, tt | 1 to 1.5 MHz (own row) | 1.10 MHz | tt | loop | schematic |
+| Settled swing, Q = 6 | at least 0.70 V | 0.795 V | slow_cold | startup | extracted detector |
 | Frequency | 250 to 270 MHz | 253.7 to 259.0 MHz | fast_hot | startup | extracted detector |
-| Swing at the pins and across the tank, three packages | 0.70 to 0.90 V (own rows) | 0.799 to 0.850 V, 0.793 to 0.845 V | fast_hot | startup | extracted detector |
-| Frequency, three packages | 250 to 270 MHz (own row) | 251.2 to 255.7 MHz | fast_hot | startup | extracted detector |
+| Swing at the pins and across the tank, three packages | 0.70 to 0.90 V (own rows) | 0.800 to 0.853 V, 0.795 to 0.848 V | fast_hot | startup | extracted detector |
+| Frequency, three packages | 250 to 270 MHz (own row) | 251.1 to 255.7 MHz | fast_hot | startup | extracted detector |
 | 2f ripple on VDET, VREF, V90 | at most 5 mV pp (own rows) | 4.09, 1.81, 1.66 mV | fast_hot, tt | startup | extracted detector |
 | Power-down current, VDD and ISET pin, clock running | at most 1 uA | 0.292 uA | fast_hot | pd | schematic logic view |
-| Peak swing after release, Q = 20, three host cases | at most 1.98 V (own row) | 1.10 to 1.45 V | fast_hot | startup | extracted detector |
-| Release precharge after 1 ms of power-down | at most 300 ns (own row) | 93 to 117 ns | slow_cold | precharge | schematic |
-| VTAIL against PARK at the end of the precharge | at most 40 mV (own row) | 30 mV | tt | precharge | schematic |
+| Peak swing after release, Q = 20, three host cases | at most 1.98 V (own row) | 1.07 to 1.29 V | fast_hot | startup | extracted detector |
+| Release precharge after 1 ms of power-down | at most 300 ns (own row) | 98 to 118 ns | slow_cold | precharge | schematic |
+| VTAIL against PARK at the end of the precharge | at most 40 mV (own row) | 26 mV | tt | precharge | schematic |
 | Active power, Q = 10 | at most 3.6 mW | 1.22 mW | tt | startup | extracted detector |
 
 The 30-sample spread meets its row but not the 1.5% aimed for, and two figures at the crossings miss a budget (doc/mismatch.md, doc/crossings.md); both are listed in signoff/pending. The power-down current counts the d_cosim view of the logic, which draws nothing, so the logic's leakage is not counted until the routed gate netlist exists.
