@@ -1,6 +1,7 @@
 # aac_osc build and sign-off
 
 CONFIG := signoff/aac_osc.toml
+RUN ?= the last make test of this checkout
 SKY130_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -35,10 +36,11 @@ test: logic layout
 	python3 -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# Remake the datasheet plots, which matplotlib draws from fresh bench runs
-plots: logic layout
-	signoff sim $(CONFIG) startup step --corner tt,slow_cold,fast_hot --at tank_q=10,20
+# Remake the datasheet plots and table from the runs of the last `make test`
+plots:
 	python3 doc/plots.py
+	python3 doc/datasheet_table.py --run "$(RUN)" signoff/aac_osc.toml=build/signoff/aac_osc/spec/values.csv \
+		signoff/aac_detect.toml=build/signoff/aac_detect/spec/values.csv > doc/datasheet_table.md
 
 clean:
 	rm -rf build spec

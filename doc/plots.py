@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the startup and step benches"""
+"""Datasheet plots from the sign-off runs"""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -12,12 +13,17 @@ import matplotlib.pyplot as plt
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure.waveform import envelope, read_table
 
-RUNS = Path("build/signoff/aac_osc.sim.startup+step/spec")
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--runs", default="build/signoff/aac_osc/spec",
+                        help="the bench folders of a whole signoff run")
+    args = parser.parse_args()
+    runs = Path(args.runs)
+
     # plot the start-up at tt
-    table = read_table(RUNS / "startup" / "tt_tank_q_10.0" / "startup.dat", ["diff", "ready", "pd"])
+    table = read_table(runs / "startup" / "tt" / "startup.dat", ["diff", "ready", "pd"])
     print("plotting doc/startup_tt.png")
     figure, axes = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)
     axes[0].plot(table["time"] * 1e6, table["diff"], linewidth=0.2)
@@ -27,7 +33,7 @@ def main():
     axes[1].set_ylabel("V")
     axes[1].set_xlabel("time (us)")
     axes[1].legend(loc="center right")
-    figure.suptitle("Start-up from power-down release, tt, Q = 10 (schematic)")
+    figure.suptitle("Start-up from power-down release, tt, Q = 10 (schematic, extracted aac_detect)")
     figure.tight_layout()
     figure.savefig("doc/startup_tt.png", dpi=90)
 
@@ -35,7 +41,8 @@ def main():
     print("plotting doc/step_envelope.png")
     figure, axis = plt.subplots(figsize=(7, 3.5))
     for corner, q in (("tt", 10), ("slow_cold", 10), ("fast_hot", 10), ("slow_cold", 20)):
-        table = read_table(RUNS / "step" / f"{corner}_tank_q_{q}.0" / "step.dat", ["diff", "iset"])
+        folder = corner if q == 10 else f"{corner}_tank_q_{q}"
+        table = read_table(runs / "step" / folder / "step.dat", ["diff", "iset"])
         peak_time, peak_height = envelope(table["time"], table["diff"])
         axis.plot(peak_time * 1e6, peak_height, label=f"{corner}, Q = {q}")
     axis.set_xlim(0.8, 3.0)
@@ -43,7 +50,7 @@ def main():
     axis.set_xlabel("time (us)")
     axis.set_ylabel("envelope (V)")
     axis.legend(fontsize=8)
-    axis.set_title("Envelope after ISET steps of +10% at 1 us and back at 2 us (schematic)")
+    axis.set_title("Envelope after ISET steps of +10% at 1 us and back at 2 us\n(schematic, extracted aac_detect)", fontsize=10)
     figure.tight_layout()
     figure.savefig("doc/step_envelope.png", dpi=90)
 
