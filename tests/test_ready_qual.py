@@ -1,5 +1,6 @@
 # Ready qualifier tests
 
+import difflib
 import os
 import re
 import shutil
@@ -14,109 +15,19 @@ RTL = [ROOT / "rtl/ready_qual.sv", ROOT / "rtl/ready_qual_cosim.sv"]
 NETLIST = ROOT / "netlist/ready_qual.spice"
 DECK = ROOT / "tests/cases/ready_qual_cosim.spice"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+BENCH_FILES = ["rtl/ready_qual.sv", "benches/logic/ready_qual_tb.sv", "benches/logic/run.sh"]
+FAULTS = sorted((ROOT / "tests/faults").glob("logic_*.patch"))
 
-TESTBENCH = r"""
-`timescale 1ns/1ps
-
-module ready_qual_tb;
-
-    logic clk = 1'b0;
-    logic pd;
-    logic comp;
-    wire  ready;
-    logic pd_seen = 1'b0;
-    integer failures = 0;
-    integer unknown_outputs = 0;
-    integer gated_edges = 0;
-    integer cycles;
-    integer seed = 7;
-
-    ready_qual dut (.CLK(clk), .PD(pd), .COMP(comp), .READY(ready));
-
-    always #10 clk = ~clk;
-
-    // Watch READY once power-down has been seen
-    always @(posedge pd) pd_seen = 1'b1;
-    always @(ready or posedge clk or negedge clk)
-        if (pd_seen && $isunknown(ready)) unknown_outputs = unknown_outputs + 1;
-
-    // Count gated clock edges in power-down
-    always @(posedge dut.clock_gated) if (pd === 1'b1) gated_edges = gated_edges + 1;
-
-    task automatic check(input logic condition, input string what);
-        if (!condition) begin
-            failures = failures + 1;
-            $display("FAIL at %0t ps: %s", $time, what);
-        end
-    endtask
-
-    // Count rising clock edges until READY is high
-    task automatic cycles_to_ready(output integer count);
-        count = 0;
-        while (ready !== 1'b1 && count < 100) begin
-            @(posedge clk);
-            #1 count = count + 1;
-        end
-    endtask
-
-    initial begin
-        // Start with unknown pins, then power down
-        pd = 1'bx;
-        comp = 1'bx;
-        #35 pd = 1'b1;
-        #1 check(ready === 1'b0, "READY low as soon as PD rises");
-
-        // Toggle COMP in power-down
-        $display("power-down with COMP toggling");
-        repeat (60) begin
-            @(negedge clk) comp = $random(seed);
-        end
-        comp = 1'bx;
-        repeat (5) @(negedge clk);
-        check(ready === 1'b0, "READY low in power-down");
-        check(gated_edges == 0, "no gated clock edge in power-down");
-
-        // Release power-down and raise COMP just after an edge
-        $display("release and qualify");
-        comp = 1'b0;
-        @(negedge clk) pd = 1'b0;
-        @(posedge clk) #5 comp = 1'b1;
-        cycles_to_ready(cycles);
-        $display("cycles from COMP to READY = %0d", cycles);
-        check(cycles == 34, "READY on the 34th edge after COMP");
-
-        // Drop COMP for one edge only
-        $display("short dip of COMP");
-        @(posedge clk) #5 comp = 1'b0;
-        @(posedge clk) #5 comp = 1'b1;
-        repeat (4) @(posedge clk);
-        #1 check(ready === 1'b0, "READY cleared by a synchronised low COMP");
-        cycles_to_ready(cycles);
-        $display("cycles from restart to READY = %0d", cycles);
-        check(cycles == 30, "count restarts after the dip");
-
-        // Assert power-down mid-cycle while READY is high
-        $display("asynchronous clear");
-        @(posedge clk) #3 pd = 1'b1;
-        #0.1 check(ready === 1'b0, "READY cleared at once by PD");
-        repeat (40) @(posedge clk);
-        check(ready === 1'b0, "READY held low in power-down with COMP high");
-        check(dut.count === 5'd0 && dut.comp_sync === 2'b00, "counter and synchroniser reset");
-
-        // Release with COMP already high
-        $display("release with COMP high");
-        @(negedge clk) pd = 1'b0;
-        cycles_to_ready(cycles);
-        $display("cycles from release to READY = %0d", cycles);
-        check(cycles == 34, "READY on the 34th edge after release");
-
-        $display("failures = %0d", failures);
-        $display("unknown_outputs = %0d", unknown_outputs);
-        $finish;
-    end
-
-endmodule
-"""
+# Designer slips that the logic bench must catch
+MUTATIONS = {
+    "stages_swapped": ("comp_sync <= {comp_sync[0], COMP};", "comp_sync <= {COMP, comp_sync[1]};"),
+    "one_stage": ("end else if (!comp_sync[1]) begin", "end else if (!comp_sync[0]) begin"),
+    "clear_on_low": ("posedge clock_gated or posedge PD) begin\n        if (PD) begin",
+                     "posedge clock_gated or negedge PD) begin\n        if (!PD) begin"),
+    "ready_kept_on_dip": ("            count <= '0;\n            READY <= 1'b0;\n        end else if (&count)",
+                          "            count <= '0;\n        end else if (&count)"),
+    "ungated_clock": (".A_N(PD),", ".A_N(1'b0),"),
+}
 
 
 def parse_figures(text, names):
@@ -219,17 +130,87 @@ def test_cosim_deck_without_comp_fails(build, tmp_path):
     assert figures["failures"] >= 4
 
 
-# Icarus reset and unknown test
-def test_reset_and_unknowns(tmp_path):
-    bench = tmp_path / "ready_qual_tb.sv"
-    bench.write_text(TESTBENCH)
-    image = tmp_path / "ready_qual_tb.vvp"
-    compile_verilog(image, "ready_qual_tb", [RTL[0], bench])
-    log, code = run(["vvp", "-n", str(image)], tmp_path)
-    print(log)
+# Icarus logic bench
+def stage_bench(folder):
+    for name in BENCH_FILES:
+        (folder / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, folder / name)
+
+
+def apply_patch(folder, patch):
+    log, code = run(["patch", "-p1", "--batch", "--forward", "-i", str(patch)], folder)
+    assert code == 0, log
+
+
+def run_bench(folder):
+    log, code = run(["sh", "benches/logic/run.sh", str(folder / "out")], folder)
+    print(log[-400:])
+    return log, code
+
+
+def test_logic_bench(tmp_path):
+    stage_bench(tmp_path)
+    log, code = run_bench(tmp_path)
     assert code == 0, log
     figures = parse_figures(log, ["failures", "unknown_outputs"])
     assert "FAIL" not in log
     assert figures["failures"] == 0
     assert figures["unknown_outputs"] == 0
-    assert "cycles from COMP to READY = 34" in log
+    assert "rising edges from COMP to READY: 34" in log
+    rises = re.search(r"^READY rises: (\d+), PD pulses: (\d+)", log, flags=re.M)
+    assert rises and int(rises.group(1)) >= 100 and int(rises.group(2)) >= 20, log
+
+
+def test_logic_bench_without_rtl_fails(tmp_path):
+    stage_bench(tmp_path)
+    (tmp_path / "rtl/ready_qual.sv").unlink()
+    log, code = run_bench(tmp_path)
+    assert code != 0, log
+    assert "failures =" not in log
+
+
+def test_logic_bench_without_figures_fails(tmp_path):
+    stage_bench(tmp_path)
+    bench = tmp_path / "benches/logic/ready_qual_tb.sv"
+    text = bench.read_text()
+    assert '$display("unknown_outputs = %0d", unknown_outputs);' in text
+    bench.write_text(text.replace('$display("unknown_outputs = %0d", unknown_outputs);', ""))
+    log, code = run_bench(tmp_path)
+    assert code != 0, log
+
+
+@pytest.mark.parametrize("patch", FAULTS, ids=lambda path: path.stem)
+def test_logic_bench_catches_planted_fault(tmp_path, patch):
+    stage_bench(tmp_path)
+    apply_patch(tmp_path, patch)
+    log, code = run_bench(tmp_path)
+    assert code == 0, log
+    figures = parse_figures(log, ["failures", "unknown_outputs"])
+    print(patch.name, "failures =", figures["failures"])
+    assert figures["failures"] > 0
+
+
+def test_planted_fault_exists():
+    assert FAULTS, "no tests/faults/logic_*.patch"
+
+
+@pytest.mark.parametrize("name", sorted(MUTATIONS))
+def test_logic_bench_catches_mutation(tmp_path, name):
+    stage_bench(tmp_path)
+    old, new = MUTATIONS[name]
+    source = (ROOT / "rtl/ready_qual.sv").read_text()
+    assert source.count(old) == 1, f"mutation {name} no longer matches rtl/ready_qual.sv"
+
+    # Write the slip as a patch against the copy
+    lines = difflib.unified_diff(source.splitlines(keepends=True),
+                                 source.replace(old, new).splitlines(keepends=True),
+                                 "a/rtl/ready_qual.sv", "b/rtl/ready_qual.sv")
+    patch = tmp_path / f"{name}.patch"
+    patch.write_text("".join(lines))
+    apply_patch(tmp_path, patch)
+
+    log, code = run_bench(tmp_path)
+    assert code == 0, log
+    figures = parse_figures(log, ["failures", "unknown_outputs"])
+    print(name, "failures =", figures["failures"])
+    assert figures["failures"] > 0

@@ -46,7 +46,7 @@ The tank's floating capacitor must be chosen so that it, the board capacitance a
 
 ## Results
 
-The figures below come from `signoff run signoff/aac_osc.toml` (the whole sign-off, as `make test` runs it) over tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low). aac_detect is the extracted layout in every whole-circuit run, and the other blocks are schematics with estimated wire loads and junction areas. The logic is the d_cosim view of rtl/ready_qual.sv. The run was made just before a switch across the amplifier's zero resistor was dropped; the precharge rows are from `signoff sim signoff/aac_osc.toml precharge --corner tt,slow_cold,fast_hot` after that change. Every row of the design is met; the model, logic bench and flow rows are not built yet (signoff/pending).
+The figures below come from `signoff run signoff/aac_osc.toml` (the whole sign-off, as `make test` runs it) over tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low). aac_detect is the extracted layout in every whole-circuit run, and the other blocks are schematics with estimated wire loads and junction areas. The logic is the d_cosim view of rtl/ready_qual.sv. The run was made just before a switch across the amplifier's zero resistor was dropped; the precharge rows are from `signoff sim signoff/aac_osc.toml precharge --corner tt,slow_cold,fast_hot` after that change. Every row of the design is met; the model and flow rows are not built yet (signoff/pending). The logic rows are from `signoff sim signoff/aac_osc.toml logic`.
 
 | Figure | Limit | Result | Worst at | Bench | Source |
 |---|---|---|---|---|---|
@@ -69,6 +69,7 @@ The figures below come from `signoff run signoff/aac_osc.toml` (the whole sign-o
 | Frequency, three packages | 250 to 270 MHz (own row) | 251.2 to 255.7 MHz | fast_hot | startup | extracted detector |
 | 2f ripple on VDET, VREF, V90 | at most 5 mV pp (own rows) | 4.09, 1.81, 1.66 mV | fast_hot, tt | startup | extracted detector |
 | Power-down current, VDD and ISET pin, clock running | at most 1 uA | 0.292 uA | fast_hot | pd | schematic logic view |
+| READY against the reference model, unknown outputs after reset | 0 | 0, 0 | | logic | RTL in Icarus |
 | Peak swing after release, Q = 20, three host cases | at most 1.98 V (own row) | 1.10 to 1.45 V | fast_hot | startup | extracted detector |
 | Release precharge after 1 ms of power-down | at most 300 ns (own row) | 93 to 117 ns | slow_cold | precharge | schematic |
 | VTAIL against PARK at the end of the precharge | at most 40 mV (own row) | 30 mV | tt | precharge | schematic |
@@ -146,6 +147,8 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus
 
 Block benches that no row uses are amp_range and cmp_hyst (aac_amp and aac_cmp over their input range), detect_dc (core and detector at zero swing) and pd_pulse (power-down asserted while oscillating, then released). Run them with `signoff sim`.
 
+The logic bench, benches/logic/ready_qual_tb.sv, runs rtl/ready_qual.sv in Icarus with the kit's Verilog model of the clock gate. It keeps a reference model of the qualifier, which raises READY once COMP has been sampled high at the 32 gated clock edges before the last two, and compares READY with it after every clock edge and every PD edge. Directed checks and a power-up with PD high come first, then 50000 cycles of random COMP runs and dips and PD pulses from fixed seeds. It prints `failures` and `unknown_outputs`, and `sh benches/logic/run.sh` runs it on its own.
+
 Records too long for CI are make targets, and their results are kept in doc/:
 
 | Command | Record |
@@ -160,7 +163,7 @@ Records too long for CI are make targets, and their results are kept in doc/:
 |---|---|
 | netlist/ | one hand-written SPICE subcircuit a block, aac_osc.spice wiring them with the wire loads, ready_qual.spice (the d_cosim view) |
 | rtl/ | ready_qual.sv and its co-simulation wrapper |
-| benches/ | ngspice testbenches and the reference tank and ISET source (tank.spice) |
+| benches/ | ngspice testbenches, the reference tank and ISET source (tank.spice), and the Icarus testbench of the ready qualifier (logic/) |
 | measure/ | envelope, swing, ready-time, step and loop-gain measurements run after the benches |
 | tests/ | tests of the measurement code and of the logic, and the planted faults (tests/faults/) |
 | layout/ | the Magic script that draws aac_detect |
