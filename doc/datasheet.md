@@ -1,0 +1,89 @@
+# aac_osc datasheet
+
+aac_osc sustains an off-chip, centre-tapped LC tank at 260 MHz and holds its differential swing at 0.8 V peak with an automatic amplitude control loop. A PMOS cross-coupled pair supplies the tank's loss, and an NMOS tail under the loop's control sets its current, so a good tank runs at low current and a poor tank still starts. A PD input powers the macro down, and READY rises 34 cycles of CLK after the swing has passed 90% of its target. It is a SKY130 hard macro of 1.8 V devices, for the IF local oscillator of a receiver chip, and needs no trim.
+
+![Start-up from release of PD at tt](startup_tt.png)
+
+## Main figures
+
+Every figure below holds over 1.62 to 1.98 V and -40 to 85 C with a tank Q of 10 unless stated. The source says whether a figure comes from the model, from schematics (with estimated wire loads and junction areas) or from an extracted layout. In every whole-circuit run the rectifier and replica block aac_detect is its extracted layout and the other analog blocks are schematics. The full list of rows, each with its limit, worst result, corner and source, is doc/datasheet_table.md, which doc/datasheet_table.py generates from the figures of a whole sign-off run.
+
+| Figure | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|
+| Differential swing, peak | 0.70 | 0.82 | 0.90 | V | schematic, extracted aac_detect |
+| Swing change, Q = 6 and 20 against Q = 10 | | 0.9 | 5 | % | schematic, extracted aac_detect |
+| Swing sigma over mean, mismatch | | 1.3 | 2 | % | schematic, extracted aac_detect, 30 samples |
+| READY after release of PD | | 1.1 | 2.0 | us | schematic, extracted aac_detect |
+| Overshoot after a 10% ISET step | | 0.35 | 20 | % | schematic, extracted aac_detect |
+| Oscillation frequency, reference tank | 250 | 257.5 | 270 | MHz | schematic, extracted aac_detect |
+| Active power, tt | | 1.22 | 3.6 | mW | schematic, extracted aac_detect |
+| Power-down current, VDD and ISET, fast_hot | | 0.29 | 1 | uA | schematic |
+| Phase noise at 100 kHz (stretch) | | | -112 | dBc/Hz | model, estimate from .noise |
+
+The typical values are from tt (1.8 V, 27 C). The limits are the specification's, and the results are from `signoff run signoff/aac_osc.toml` in CI on a clean clone.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | ground | |
+| T1, T2 | analog | tank ends |
+| CT | analog | tank centre tap, tail current return |
+| ISET | analog input | setting current, 10 uA nominal, blocked while PD is high |
+| PD | digital input | power-down, active high, asynchronous |
+| CLK | digital input | 50 MHz qualifier clock, may run in power-down |
+| READY | digital output | swing established, low in power-down |
+
+## Operating conditions
+
+| Condition | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -40 | 27 | 85 | C |
+| Tank inductance, centre-tapped, differential | | 120 | | nH |
+| Tank capacitance, total | | 3.1 | | pF |
+| Tank Q | 6 | 10 | 20 | |
+| ISET | | 10 | | uA |
+| CLK | | 50 | | MHz |
+| Bond wire on T1, T2, CT | 1 | | 2 | nH |
+| Pad on T1, T2, CT | 0.5 | | 1 | pF |
+
+## Sizing the tank
+
+The tank's resonance is set by its inductance and the total capacitance across T1 and T2. Choose the floating capacitor so that it, the board capacitance and the macro's pin capacitance make 3.1 pF. With 0.3 pF of board capacitance from each tank node to VSS, which adds 0.15 pF across the tank, the floating capacitor is 2.91 pF. Pads on the chip side of the bond wires count by half a pad's capacitance, so with 1 pF pads it is 2.41 pF. The macro holds its 260 MHz mode with bond wires of 1 to 2 nH and pads of 0.5 to 1 pF on each of the three pins, because a resistor of about 715 ohm in each cross-coupled gate path leaves the pair no gain at the 2.5 to 6 GHz resonance of the bond wires and pads. With the three packages of the testbenches the frequency falls to 251.1 MHz at worst (fast_hot, 2 nH and 1 pF), and the swing across the tank itself stays within 0.795 to 0.848 V.
+
+The parallel loss of the tank sets the tail current that the loop settles at. At Q = 10 (R_p of 1.96 kohm) the tail carries about 0.65 mA at tt. At Q = 6 the loop still reaches 0.79 V at slow_cold, and at Q = 20 the largest differential voltage after release is 1.29 V, below the 1.98 V rating of the pair's gate oxide.
+
+## Deriving ISET
+
+The swing is set by the current into ISET times a string of res_high_po units inside the macro. The current flows down the string from its top to the replica's output, so the top sits I_SET R_SET (about 0.19 V at 10 uA) above the level that the rectifier would have at zero swing, and the loop raises the swing until the filtered rectifier output reaches it. To make the swing depend on resistor ratios only, derive ISET from a band-gap voltage across a res_high_po resistor of the same kind on the host chip, for example 1.2 V across 120 kohm, and copy it into the pin with a PMOS mirror. The testbenches do exactly this, with the host's mirror on its own 1.8 V supply and 0.3 pF of route on the pin. The swing moves by about 0.8% for each 1% of ISET (0.821 V to 0.887 V for a 10% step at tt, step bench, schematic with extracted aac_detect).
+
+![Envelope after ISET steps](step_envelope.png)
+
+The host may leave ISET flowing in power-down, or stop it and restart it after PD falls, because the macro blocks the pin while PD is high. READY came within 1.32 us of the last release in both cases, and after a 1 us PD pulse from regulation.
+
+## Power-down and start-up
+
+Hold PD high while VDD ramps up, because the precharge latch inside the macro is cleared only by PD. In power-down every branch from VDD is off and the ISET pin is blocked, so the macro draws 0.29 uA at fast_hot with the ISET source flowing and CLK running.
+
+When PD falls, the macro first precharges its mirror lines and tail gate from the ISET current, which takes 98 to 118 ns after a long power-down, and only then closes the core's switch. The tail starts near half its Q = 10 current, the tank starts from the common-mode step, and the loop settles the swing within about 0.5 us. The comparator's flag COMP is held low during the precharge, so it never rises before the swing exists. The ready qualifier synchronises COMP in two flip-flops and raises READY once COMP has been high for 32 further cycles of CLK, so READY follows COMP by 34 cycles (0.68 us at 50 MHz). A low COMP for one synchronised cycle, or PD, clears READY. In regulation READY never fell in any corner, host case or mismatch sample.
+
+| Event | Time at tt | Bench |
+|---|---|---|
+| PD falls to the end of the precharge, after 1 ms of power-down | 107 ns | precharge, schematic |
+| PD falls to COMP high | 0.46 us | startup, schematic with extracted aac_detect |
+| PD falls to READY high | 1.14 us | startup, schematic with extracted aac_detect |
+
+## The aac_detect layout
+
+![aac_detect layout](aac_detect_layout.png)
+
+The rectifier and its replica are drawn in common centroid, with the load and setting-string resistors in one interleaved array (README, Layout of aac_detect). The extracted block holds its zero-swing offset within -2.90 to 0.24 mV and its setting level at 0.191 V over the three corners (`signoff run signoff/aac_detect.toml`), in 3883 um2.
+
+## Limits of this data
+
+- Phase noise is an estimate. ngspice's devices are silent in transient, so the figure comes from Leeson's equation with a noise factor taken from .noise of the core at its operating point.
+- The figures are from schematics with estimated wire loads, except for aac_detect, which is extracted. The other analog blocks are not drawn.
+- At ss with low resistors and capacitors (1.62 V, -40 C), a crossing outside the three sign-off corners, the schematic detector's zero-swing offset is -3.18 mV, beyond the drawn detector's own limit of 3 mV (doc/crossings.md). The swing rows at slow_cold are met.
+- A startup run takes about 134 s of CPU on this project's machine, against the 120 s aimed for in CI.
