@@ -113,3 +113,7 @@ The first crossings table printed "none" for the gain, output range and steering
 ## Phase margin at ss with low passives
 
 At ss with resistors and capacitors low (1.62 V, -40 C), the loop bench gave 59.3 degrees at Q = 20, below the 60 degrees budgeted at slow_cold. Low capacitors raise the crossover to 2.3 MHz and low resistors push the compensation zero up to about 20 MHz. The zero resistor went from 2.6 to about 6.7 kohm together with the longer mirror load, which gives 62.0 degrees there (make crossings, schematic).
+
+## Icarus and the logic bench
+
+vvp crashed without a message when an automatic function of the logic bench declared its own initialised array. The arrays now sit at module level. Icarus also refuses inout ports on functions, so a shared random-draw function with a seed argument did not elaborate, and each random stream (COMP, PD) has its own draw function reading its own seed.
