@@ -52,3 +52,9 @@ mismatch-contributors:
 
 crossings:
 	python3 doc/crossings.py
+
+# Model swing against tank Q and ISET at each corner, from one model bench run per corner
+.PHONY: model-sweeps
+model-sweeps: logic layout
+	signoff sim $(CONFIG) model --corner tt,slow_cold,fast_hot --out build/model-sweeps -j 1
+	python3 -m model.sweeps build/model-sweeps

@@ -1,0 +1,198 @@
+"""aac_osc amplitude, start-up and phase-noise model"""
+
+import math
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+F0_HZ = 260e6
+TANK_L_H = 120e-9
+TANK_C_F = 3.1e-12
+OFFSET_HZ = 100e3
+
+
+class ModelError(Exception):
+    pass
+
+
+def checked(name, values, count=2):
+    """Finite float array of at least count entries."""
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError(f"{name}: not numbers") from None
+    if array.ndim != 1 or array.size < count:
+        raise ModelError(f"{name}: fewer than {count} values")
+    if not np.all(np.isfinite(array)):
+        raise ModelError(f"{name}: non-finite value")
+    return array
+
+
+def increasing(name, values):
+    array = checked(name, values)
+    if np.any(np.diff(array) <= 0):
+        raise ModelError(f"{name}: not strictly increasing")
+    return array
+
+
+# Tank
+
+# Design of a CMOS IF VCO with Automatic Amplitude Control, section 2-1
+def tank_resistance(q, f0=F0_HZ, inductance=TANK_L_H):
+    """Parallel loss of the tank, R_p = Q w0 L."""
+    return q * 2 * math.pi * f0 * inductance
+
+
+def signal_power(swing, rp):
+    """Power in R_p at a peak differential swing, S^2 / (2 R_p)."""
+    return swing ** 2 / (2 * rp)
+
+
+# Detector and loop
+
+def interpolate(x, xs, ys, name="value"):
+    """Linear interpolation inside the sampled range only."""
+    xs = increasing(f"{name} abscissa", xs)
+    ys = checked(name, ys, xs.size)
+    if ys.size != xs.size:
+        raise ModelError(f"{name}: {ys.size} values for {xs.size} points")
+    if not xs[0] <= x <= xs[-1]:
+        raise ModelError(f"{name}: {x:.4g} outside {xs[0]:.4g} to {xs[-1]:.4g}")
+    return float(np.interp(x, xs, ys))
+
+
+def local_slope(x, xs, ys, name="value"):
+    """Slope of the sampled segment that holds x."""
+    xs = increasing(f"{name} abscissa", xs)
+    ys = checked(name, ys, xs.size)
+    if not xs[0] <= x <= xs[-1]:
+        raise ModelError(f"{name}: {x:.4g} outside {xs[0]:.4g} to {xs[-1]:.4g}")
+    i = min(max(int(np.searchsorted(xs, x)) - 1, 0), xs.size - 2)
+    return float((ys[i + 1] - ys[i]) / (xs[i + 1] - xs[i]))
+
+
+# Design of a CMOS IF VCO with Automatic Amplitude Control, section 2-2
+def invert_detector(amplitudes, errors):
+    """Swing S0 where VDET - VREF crosses zero, and the detector slope there.
+
+    Only one rising crossing is accepted, because a falling one would make the
+    loop's feedback positive.
+    """
+    amplitudes = increasing("detector amplitudes", amplitudes)
+    errors = checked("detector errors", errors, amplitudes.size)
+    if errors.size != amplitudes.size:
+        raise ModelError("detector: amplitudes and errors differ in length")
+    crossings = [i for i in range(errors.size - 1)
+                 if errors[i] < 0 <= errors[i + 1] or errors[i] > 0 >= errors[i + 1]]
+    if len(crossings) != 1:
+        raise ModelError(f"detector: {len(crossings)} zero crossings of VDET - VREF")
+    i = crossings[0]
+    slope = (errors[i + 1] - errors[i]) / (amplitudes[i + 1] - amplitudes[i])
+    if slope <= 0:
+        raise ModelError("detector: VDET - VREF falls with the swing")
+    return float(amplitudes[i] - errors[i] / slope), float(slope)
+
+
+def loop_gain(amp_gain, detector_slope, envelope_gain):
+    """DC loop gain T = A k_d dS/dV_TAIL."""
+    return amp_gain * detector_slope * envelope_gain
+
+
+# Design of a CMOS IF VCO with Automatic Amplitude Control, section 2-2
+def regulated_swing(s0, detector_slope, amp_gain, amp_input_error, envelope_gain):
+    """Swing held by a loop of finite DC gain.
+
+    The amplifier needs amp_input_error = VREF - VDET to hold its output at the
+    tail gate that gives S0, so the detector settles at -amp_input_error, and
+    S = S0 - (e / k_d) T / (1 + T).
+    """
+    if detector_slope <= 0 or amp_gain <= 0 or envelope_gain <= 0:
+        raise ModelError("loop: detector slope, amplifier gain and envelope gain must be positive")
+    gain = loop_gain(amp_gain, detector_slope, envelope_gain)
+    return s0 - amp_input_error / detector_slope * gain / (1 + gain)
+
+
+# Start-up envelope
+
+# Design of a CMOS IF VCO with Automatic Amplitude Control, section 2-2
+def growth_rate(gm, rp, c=TANK_C_F):
+    """Envelope growth rate of an LC tank with a cross-coupled pair, (G_m/2 - 1/R_p) / (2 C)."""
+    return (gm / 2 - 1 / rp) / (2 * c)
+
+
+def crossover(amp_gm, amp_cout, detector_slope, envelope_gain):
+    """Loop crossover (rad/s) of an integrating amplifier, gm / C_out k_d dS/dV_TAIL."""
+    return amp_gm / amp_cout * detector_slope * envelope_gain
+
+
+def model_envelope(time, start, park_swing, final, rate, omega):
+    """Envelope from start at rate until the park swing, then first-order settling to final."""
+    if rate <= 0 or omega <= 0 or start <= 0:
+        raise ModelError("envelope: growth rate, crossover and start must be positive")
+    time = np.asarray(time, dtype=float)
+    grow_end = math.log(max(park_swing, start) / start) / rate
+    growing = start * np.exp(rate * np.minimum(time, grow_end))
+    settling = final - (final - park_swing) * np.exp(-omega * (time - grow_end))
+    return np.where(time < grow_end, growing, settling)
+
+
+def model_time_to(level, start, park_swing, final, rate, omega):
+    """Time from start to level on the model envelope."""
+    if not start < level < final:
+        raise ModelError("envelope: level must lie between start and final")
+    if rate <= 0 or omega <= 0:
+        raise ModelError("envelope: growth rate and crossover must be positive")
+    if level <= park_swing:
+        return math.log(level / start) / rate
+    grow = math.log(park_swing / start) / rate if park_swing > start else 0.0
+    return grow + math.log((final - park_swing) / (final - level)) / omega
+
+
+def envelope_rate(times, heights, low, high):
+    """Growth rate from a log-linear fit of the envelope between two heights."""
+    times = checked("envelope times", times)
+    heights = checked("envelope heights", heights, times.size)
+    inside = (heights >= low) & (heights <= high)
+    if np.count_nonzero(inside) < 3:
+        raise ModelError(f"envelope: fewer than 3 peaks between {low:.3g} and {high:.3g} V")
+    return float(np.polyfit(times[inside], np.log(heights[inside]), 1)[0])
+
+
+def first_time_at(times, heights, level):
+    """First time the envelope reaches level, interpolated between peaks."""
+    times = checked("envelope times", times)
+    heights = checked("envelope heights", heights, times.size)
+    above = np.nonzero(heights >= level)[0]
+    if above.size == 0:
+        raise ModelError(f"envelope never reaches {level:.3g} V")
+    i = int(above[0])
+    if i == 0:
+        return float(times[0])
+    share = (level - heights[i - 1]) / (heights[i] - heights[i - 1])
+    return float(times[i - 1] + share * (times[i] - times[i - 1]))
+
+
+# Phase noise
+
+# A simple model of feedback oscillator noise spectrum
+# ngspice's devices make no noise in a transient, so F comes from .noise at the
+# operating point and the phase noise is an estimate.
+def noise_factor(device_densities, rp_density):
+    """F = 1 + (device noise at the output) / (R_p noise at the output).
+
+    Densities are in V/sqrt(Hz) at the tank near f0, as ngspice's noise1 plot
+    gives each generator, so they add in power.
+    """
+    devices = checked("device noise", device_densities, 1)
+    if not math.isfinite(rp_density) or rp_density <= 0:
+        raise ModelError("noise: R_p density must be positive")
+    return 1 + float(np.sum(devices ** 2)) / rp_density ** 2
+
+
+# A simple model of feedback oscillator noise spectrum
+def leeson_dbc(f_factor, temperature_k, p_sig, f0=F0_HZ, q=10, offset=OFFSET_HZ):
+    """L(offset) = 10 log(2 F k T / P_sig (f0 / (2 Q offset))^2), above the flicker corner."""
+    if f_factor < 1 or temperature_k <= 0 or p_sig <= 0:
+        raise ModelError("leeson: F below 1, or a non-positive temperature or power")
+    return 10 * math.log10(2 * f_factor * BOLTZMANN * temperature_k / p_sig
+                           * (f0 / (2 * q * offset)) ** 2)

@@ -1,0 +1,365 @@
+"""aac_osc model bench"""
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure.waveform import MeasureError, envelope, read_table
+from model import aac_model as model
+from model.aac_model import ModelError
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+TANK_Q = 10
+GRID_POINTS = 11
+DETECT_POINTS = 7
+START_SHARE = 0.05
+GROWTH_SHARE = 0.3
+SETTLED_SHARE = 0.9
+NGSPICE_LIMIT_S = 900
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})\s*$")
+FAILURE = re.compile(r"^\s*Error:|simulation\(s\) aborted|Simulation interrupted")
+
+# Generators of aac_core in ngspice's noise1 plot
+CORE_NOISE = [
+    "onoise.m.xcore.xm1.msky130_fd_pr__pfet_01v8",
+    "onoise.m.xcore.xm2.msky130_fd_pr__pfet_01v8",
+    "onoise.m.xcore.xms.msky130_fd_pr__nfet_01v8",
+    "onoise.m.xcore.xmt.msky130_fd_pr__nfet_01v8",
+    "onoise_r.xcore.xrg1.rbody",
+    "onoise_r.xcore.xrg1.rhead",
+    "onoise_r.xcore.xrg2.rbody",
+    "onoise_r.xcore.xrg2.rhead",
+]
+TANK_NOISE = "onoise_r.xtank.rp"
+
+
+def say(text):
+    print(f"model: {text}", flush=True)
+
+
+def corner():
+    """Corner and files that signoff hands to a command bench."""
+    keys = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
+            "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [key for key in keys if not os.environ.get(key)]
+    if missing:
+        raise ModelError(f"not set: {', '.join(missing)}")
+    return {
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "name": os.environ["SIGNOFF_CORNER"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+    }
+
+
+def set_params(text, values):
+    """Rewrite name=value on the deck's .param lines."""
+    lines = text.splitlines()
+    for name, value in values.items():
+        pattern = re.compile(rf"(?<![\w.])({re.escape(name)}\s*=\s*)([^\s]+)", re.IGNORECASE)
+        hits = 0
+        for i, line in enumerate(lines):
+            if line.lstrip().lower().startswith(".param"):
+                lines[i], count = pattern.subn(lambda match: f"{match.group(1)}{value:.6g}", line, count=1)
+                hits += count
+        if hits != 1:
+            raise ModelError(f"deck has {hits} .param entries for {name}")
+    return "\n".join(lines) + "\n"
+
+
+def compose(deck, params, env, cells=""):
+    """Run deck: title, corner header, cells, tank, then the bench without its own models."""
+    lines = (BENCHES / deck).read_text().splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise ModelError(f"{deck}: no title line")
+    body = [line for line in lines[1:] if not re.match(r"\s*\.(lib|include)\b", line, re.IGNORECASE)]
+    text = set_params("\n".join(body), {"vdd": env["vdd"], **params})
+    parts = [lines[0], f".include {env['header']}", f".include {env['netlist']}", cells,
+             f".include {BENCHES / 'tank.spice'}", text]
+    return "\n".join(parts)
+
+
+def simulate(name, text, env, links=()):
+    """Run one deck in its own folder and return its log."""
+    folder = env["dir"] / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(text)
+    for target, link in links:
+        path = folder / link
+        if path.is_symlink() or path.exists():
+            path.unlink()
+        path.symlink_to(target)
+    say(f"running {name}")
+    try:
+        with open(folder / "run.log", "w") as log:
+            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT, timeout=NGSPICE_LIMIT_S)
+    except subprocess.TimeoutExpired:
+        raise ModelError(f"{name}: ngspice ran past {NGSPICE_LIMIT_S} s") from None
+    output = (folder / "run.log").read_text(errors="replace")
+    if result.returncode != 0:
+        raise ModelError(f"{name}: ngspice exit {result.returncode}, see {folder / 'run.log'}")
+    for line in output.splitlines():
+        if FAILURE.search(line):
+            raise ModelError(f"{name}: {line.strip()}")
+    return output
+
+
+def figures(log):
+    """Every 'name = number' line, in order."""
+    found = []
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found.append((match.group(1).lower(), float(match.group(2))))
+    return found
+
+
+def split(found, marker):
+    """Figures before the first marker, then one dict for each marker."""
+    head, groups = {}, []
+    for name, value in found:
+        if name == marker:
+            groups.append({marker: value})
+        elif groups:
+            groups[-1][name] = value
+        else:
+            head[name] = value
+    return head, groups
+
+
+def need(group, names, where):
+    missing = [name for name in names if name not in group]
+    if missing:
+        raise ModelError(f"{where}: no {', '.join(missing)}")
+    values = [group[name] for name in names]
+    if not all(math.isfinite(value) for value in values):
+        raise ModelError(f"{where}: non-finite value")
+    return values
+
+
+# Block results
+
+def core_results(log, folder):
+    """Park level, pair gm, and swing, common mode, supply and noise against the tail gate."""
+    head, groups = split(figures(log), "grid_offset")
+    park, gm_park, gm2_park, tail_park = need(
+        head, ["park_v", "gm_park_s", "gm2_park_s", "tail_park_ma"], "core op")
+    if abs(gm_park - gm2_park) > 0.05 * abs(gm_park):
+        raise ModelError(f"core: pair unbalanced at park, gm {gm_park:.3g} and {gm2_park:.3g} S")
+    if len(groups) != 2 * GRID_POINTS:
+        raise ModelError(f"core: {len(groups)} grid points, expected {2 * GRID_POINTS}")
+    small, large = groups[:GRID_POINTS], groups[GRID_POINTS:]
+    offsets = [group["grid_offset"] for group in large]
+    if offsets != [group["grid_offset"] for group in small]:
+        raise ModelError("core: the two grids differ")
+
+    # zero-swing gm and noise, then the settled oscillation
+    gm, tank_noise, core_noise = [], [], []
+    for group in small:
+        gm.append(need(group, ["grid_gm_s"], "core op")[0])
+        tank_noise.append(need(group, [TANK_NOISE], "core noise")[0])
+        core_noise.append(need(group, CORE_NOISE, "core noise"))
+    swing, vcm, supply = zip(*[need(group, ["grid_swing_v", "grid_vcm_v", "grid_tail_ma"], "core tran")
+                               for group in large])
+    try:
+        tail = read_table(folder / "tail_dc.dat", ["tail_ma"], scale="v-sweep")
+    except MeasureError as error:
+        raise ModelError(f"core: {error}") from None
+    return {
+        "park_v": park, "gm_park_s": gm_park, "gm2_park_s": gm2_park, "tail_park_ma": tail_park,
+        "vtail_v": [park + offset for offset in offsets], "swing_v": list(swing),
+        "vcm_v": list(vcm), "supply_ma": list(supply), "gm_s": gm,
+        "tank_noise": tank_noise, "core_noise": core_noise,
+        "dc_vtail_v": tail["v-sweep"].tolist(), "dc_tail_ma": tail["tail_ma"].tolist(),
+    }
+
+
+def detect_results(log):
+    _, groups = split(figures(log), "detect_amp")
+    if len(groups) != DETECT_POINTS:
+        raise ModelError(f"detector: {len(groups)} amplitudes, expected {DETECT_POINTS}")
+    rows = [need(group, ["detect_drive_v", "detect_error_v", "detect_setting_v", "detect_vref_v"],
+                 "detector") for group in groups]
+    drive, error, setting, vref = (list(column) for column in zip(*rows))
+    return {"amplitude_v": drive, "error_v": error, "setting_v": setting, "vref_v": vref}
+
+
+def amp_results(log):
+    head, _ = split(figures(log), "none")
+    error, gain, gm, unity, cout = need(
+        head, ["amp_input_error_v", "amp_gain", "amp_gm_s", "amp_unity_hz", "amp_cout_f"], "amplifier")
+    if gain <= 1 or gm <= 0 or cout <= 0:
+        raise ModelError("amplifier: gain, gm or output capacitance out of range")
+    return {"input_error_v": error, "gain": gain, "gm_s": gm, "unity_hz": unity, "cout_f": cout}
+
+
+# Model from the block results
+
+def common_mode_line(core):
+    """Core common mode against swing, as a straight line through 0.8 V."""
+    swing = np.array(core["swing_v"])
+    vcm = np.array(core["vcm_v"])
+    inside = (swing > 0.45) & (swing < 1.2)
+    if np.count_nonzero(inside) < 2:
+        raise ModelError("core: fewer than 2 grid points between 0.45 and 1.2 V of swing")
+    slope, intercept = np.polyfit(swing[inside], vcm[inside], 1)
+    return float(intercept + slope * 0.8), float(slope)
+
+
+def operating_point(core, s0):
+    """Tail gate that gives S0 with the tank, and the envelope gain dS/dV_TAIL there."""
+    vtail = core["vtail_v"]
+    swing = core["swing_v"]
+    vtail0 = model.interpolate(s0, swing, vtail, "tail gate against swing")
+    return vtail0, model.local_slope(vtail0, vtail, swing, "swing against tail gate")
+
+
+def noise_factor_at(core, vtail0):
+    """F at each grid point, interpolated to the operating tail gate."""
+    factors = [model.noise_factor(devices, tank)
+               for devices, tank in zip(core["core_noise"], core["tank_noise"])]
+    return model.interpolate(vtail0, core["vtail_v"], factors, "noise factor"), factors
+
+
+def steady_state(core, detect, amp, env):
+    rp = model.tank_resistance(TANK_Q)
+    s0, slope = model.invert_detector(detect["amplitude_v"], detect["error_v"])
+    vtail0, envelope_gain = operating_point(core, s0)
+    swing = model.regulated_swing(s0, slope, amp["gain"], amp["input_error_v"], envelope_gain)
+    f_factor, _ = noise_factor_at(core, vtail0)
+    p_sig = model.signal_power(swing, rp)
+    return {
+        "rp_ohm": rp, "s0_v": s0, "detector_slope": slope, "vtail0_v": vtail0,
+        "envelope_gain": envelope_gain, "swing_v": swing,
+        "loop_gain": model.loop_gain(amp["gain"], slope, envelope_gain),
+        "noise_factor": f_factor, "p_sig_w": p_sig,
+        "pn_dbc": model.leeson_dbc(f_factor, env["temp"] + 273.15, p_sig, q=TANK_Q),
+    }
+
+
+def startup(core, amp, state, osc_table, vdd):
+    """Model envelope against the transistors' from the whole-circuit run."""
+    rate = model.growth_rate(core["gm_park_s"], state["rp_ohm"])
+    omega = model.crossover(amp["gm_s"], amp["cout_f"], state["detector_slope"], state["envelope_gain"])
+    park_swing = core["swing_v"][0]
+
+    # transistor envelope after the core switch closes
+    time, diff, pdb = osc_table["time"], osc_table["diff"], osc_table["pdb"]
+    closing = np.nonzero(pdb > vdd / 2)[0]
+    if closing.size == 0:
+        raise ModelError("whole circuit: PDB never rises")
+    start = time[closing[0]]
+    peak_time, height = envelope(time, diff)
+    after = peak_time > start
+    peak_time, height = peak_time[after] - start, height[after]
+    final = state["transistor_swing_v"]
+    t_start = model.first_time_at(peak_time, height, START_SHARE * final)
+    t_settled = model.first_time_at(peak_time, height, SETTLED_SHARE * final)
+    early = peak_time <= model.first_time_at(peak_time, height, GROWTH_SHARE * final)
+    measured_rate = model.envelope_rate(peak_time[early], height[early],
+                                        START_SHARE * final, GROWTH_SHARE * final)
+
+    # model from the same share of its own final swing
+    s = state["swing_v"]
+    model_time = model.model_time_to(SETTLED_SHARE * s, START_SHARE * s, park_swing, s, rate, omega)
+    return {
+        "growth_model_per_us": rate * 1e-6, "growth_transistor_per_us": measured_rate * 1e-6,
+        "crossover_model_mhz": omega / (2 * math.pi) * 1e-6, "park_swing_v": park_swing,
+        "start_transistor_ns": t_start * 1e9,
+        "t90_model_ns": model_time * 1e9, "t90_transistor_ns": (t_settled - t_start) * 1e9,
+        "t90_difference_ns": (model_time - (t_settled - t_start)) * 1e9,
+    }
+
+
+def print_figures(values):
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise ModelError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}", flush=True)
+
+
+def main():
+    env = corner()
+    say(f"corner {env['name']}, {env['vdd']} V, {env['temp']} C, tank Q {TANK_Q}")
+
+    # core with the tank: park, gm, swing and noise against the tail gate
+    log = simulate("core", compose("model_core.spice", {"tank_q": TANK_Q}, env), env)
+    core = core_results(log, env["dir"] / "core")
+    vcm_at, vcm_slope = common_mode_line(core)
+
+    # detector and filter on a sine about the core's common mode
+    params = {"tank_q": TANK_Q, "vcm_at_amp": vcm_at, "vcm_slope": vcm_slope}
+    detect = detect_results(simulate("detect", compose("model_detect.spice", params, env), env))
+    s0, _ = model.invert_detector(detect["amplitude_v"], detect["error_v"])
+    vtail0, _ = operating_point(core, s0)
+
+    # amplifier at the loop's levels
+    vref = model.interpolate(s0, detect["amplitude_v"], detect["vref_v"], "VREF against swing")
+    params = {"tank_q": TANK_Q, "vref_level": vref, "vtail_level": vtail0}
+    amp = amp_results(simulate("amp", compose("model_amp.spice", params, env), env))
+    state = steady_state(core, detect, amp, env)
+
+    # whole circuit on transistors
+    cells = (ROOT / "netlist" / "ready_qual.spice").read_text().replace(
+        "$ROOT/build/ready_qual.vvp", "./ready_qual.vvp")
+    cells += "\n" + (ROOT / "netlist" / "aac_osc.spice").read_text()
+    vvp = ROOT / "build" / "ready_qual.vvp"
+    if not vvp.is_file():
+        raise ModelError(f"{vvp} is missing, run make logic")
+    log = simulate("osc", compose("model_osc.spice", {"tank_q": TANK_Q}, env, cells), env,
+                   links=[(vvp, "ready_qual.vvp")])
+    head, _ = split(figures(log), "none")
+    state["transistor_swing_v"] = need(head, ["osc_swing_v"], "whole circuit")[0]
+    try:
+        table = read_table(env["dir"] / "osc" / "envelope.dat", ["diff", "pdb"])
+    except MeasureError as error:
+        raise ModelError(f"whole circuit: {error}") from None
+    start = startup(core, amp, state, table, env["vdd"])
+
+    # record the block parameters for the sweeps
+    record = {"corner": env["name"], "vdd": env["vdd"], "temp": env["temp"], "tank_q": TANK_Q,
+              "core": core, "detect": detect, "amp": amp, "state": state, "startup": start}
+    (env["dir"] / "model.json").write_text(json.dumps(record, indent=1))
+
+    say("pn_100k_dbc is a Leeson estimate with F from .noise, because ngspice's devices are silent in a transient")
+    error_pct = 100 * abs(state["swing_v"] - state["transistor_swing_v"]) / state["transistor_swing_v"]
+    print_figures({
+        "swing_error_pct": error_pct,
+        "model_swing_v": state["swing_v"],
+        "transistor_swing_v": state["transistor_swing_v"],
+        "pn_100k_dbc": state["pn_dbc"],
+        "detector_zero_swing_v": state["s0_v"],
+        "detector_slope_v_per_v": state["detector_slope"],
+        "amp_gain_db": 20 * math.log10(amp["gain"]),
+        "amp_input_error_mv": amp["input_error_v"] * 1e3,
+        "amp_gm_us": amp["gm_s"] * 1e6,
+        "amp_cout_pf": amp["cout_f"] * 1e12,
+        "envelope_gain_v_per_v": state["envelope_gain"],
+        "loop_gain_db": 20 * math.log10(state["loop_gain"]),
+        "vtail_regulation_v": state["vtail0_v"],
+        "park_v": core["park_v"],
+        "gm_park_ms": core["gm_park_s"] * 1e3,
+        "noise_factor": state["noise_factor"],
+        "p_sig_uw": state["p_sig_w"] * 1e6,
+        **start,
+    })
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ModelError, OSError, ValueError) as error:
+        print(f"model: error: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)

@@ -144,6 +144,8 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus
 | pd | 1.5 us | 23 s |
 | precharge | 1 ms of power-down, then the release | 11 s |
 
+The model bench (`signoff sim signoff/aac_osc.toml model`) runs model/bench.py. It simulates benches/model_core.spice, model_detect.spice and model_amp.spice at the corner that signoff sets, computes the regulated swing, the start-up envelope and a Leeson estimate of the phase noise with model/aac_model.py, and runs benches/model_osc.spice, the whole circuit on transistors, to compare. It takes about 4 minutes at tt on one core. The phase noise is an estimate from .noise at the operating point, because ngspice's devices make no noise in a transient.
+
 Block benches that no row uses are amp_range and cmp_hyst (aac_amp and aac_cmp over their input range), detect_dc (core and detector at zero swing) and pd_pulse (power-down asserted while oscillating, then released). Run them with `signoff sim`.
 
 Records too long for CI are make targets, and their results are kept in doc/:
@@ -153,6 +155,7 @@ Records too long for CI are make targets, and their results are kept in doc/:
 | `make mismatch-long` | the mismatch bench with 100 samples, doc/mismatch.md |
 | `make mismatch-contributors` | each matched group's share of the swing spread, doc/mismatch.md |
 | `make crossings` | each block's bench at the crossings of the specification's ranges, doc/crossings.md |
+| `make model-sweeps` | the model's swing against tank Q and ISET at each corner, doc/model_sweeps.md |
 
 ## Files
 
@@ -162,6 +165,7 @@ Records too long for CI are make targets, and their results are kept in doc/:
 | rtl/ | ready_qual.sv and its co-simulation wrapper |
 | benches/ | ngspice testbenches and the reference tank and ISET source (tank.spice) |
 | measure/ | envelope, swing, ready-time, step and loop-gain measurements run after the benches |
+| model/ | the Python model of swing, start-up envelope and phase noise, its command bench and the Q and ISET sweeps |
 | tests/ | tests of the measurement code and of the logic, and the planted faults (tests/faults/) |
 | layout/ | the Magic script that draws aac_detect |
 | signoff/ | the configurations, the locked limits and the pending list |
