@@ -141,3 +141,10 @@ def test_set_params_needs_the_parameter():
     assert ".param vdd=1.62 tank_q=20" in bench.set_params(text, {"vdd": 1.62, "tank_q": 20})
     with pytest.raises(ModelError):
         bench.set_params(text, {"vtail_level": 0.8})
+
+
+def test_bench_needs_the_corner(monkeypatch):
+    print("model bench outside signoff")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(ModelError):
+        bench.corner()

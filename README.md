@@ -146,6 +146,16 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus
 
 The model bench (`signoff sim signoff/aac_osc.toml model`) runs model/bench.py. It simulates benches/model_core.spice, model_detect.spice and model_amp.spice at the corner that signoff sets, computes the regulated swing, the start-up envelope and a Leeson estimate of the phase noise with model/aac_model.py, and runs benches/model_osc.spice, the whole circuit on transistors, to compare. It takes about 4 minutes at tt on one core. The phase noise is an estimate from .noise at the operating point, because ngspice's devices make no noise in a transient.
 
+| Corner | Model swing (V) | Transistor swing (V) | Error (%) | Loop gain (dB) | F | L(100 kHz) (dBc/Hz) |
+|---|---|---|---|---|---|---|
+| tt | 0.8156 | 0.8207 | 0.63 | 51.7 | 16.4 | -108.7 |
+| slow_cold | 0.7955 | 0.7989 | 0.43 | 53.2 | 22.3 | -108.2 |
+| fast_hot | 0.8473 | 0.8506 | 0.39 | 50.2 | 14.1 | -108.9 |
+
+These come from `signoff sim signoff/aac_osc.toml model --corner CORNER -j 1` (model against the whole circuit with schematic blocks and the extracted aac_detect). The phase noise misses the -112 dBc/Hz stretch goal, because the noise factor is 14 to 22 against the budget of 7. The gate resistors and the pair's channel noise at the zero-swing operating point set most of it, and a switching pair is quieter than this small-signal figure, so it is pessimistic.
+
+The start-up envelope does not agree. At tt the transistors take 73 ns from 5% to 90% of the swing and the model 234 ns, and the model's growth rate is 132 per us against 83 per us measured between 5% and 30%. The envelope stays below 5% for 130 ns after the core switch closes, and in that time the amplifier slews the tail gate well above its regulation level, so the transistors skip the loop settling from the park swing that the model adds. The model's small-signal G_m also overstates the growth once the pair compresses.
+
 Block benches that no row uses are amp_range and cmp_hyst (aac_amp and aac_cmp over their input range), detect_dc (core and detector at zero swing) and pd_pulse (power-down asserted while oscillating, then released). Run them with `signoff sim`.
 
 Records too long for CI are make targets, and their results are kept in doc/:
