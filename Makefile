@@ -18,6 +18,15 @@ build/ready_qual.vvp: rtl/ready_qual.sv rtl/ready_qual_cosim.sv
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s ready_qual_cosim -o $@ \
 	  -l $(SKY130_HD)/primitives.v -l $(SKY130_HD)/sky130_fd_sc_hd.v $^
 
+# Place and route the logic, then write its gate netlist
+.PHONY: flow
+all test: flow
+flow: build/ready_qual.cdl
+
+build/ready_qual.cdl: rtl/ready_qual.sv flow/config.mk flow/constraint.sdc flow/final.tcl flow/run.py
+	rm -rf build/flow
+	python3 flow/run.py
+
 # Draw aac_detect with the kit's device generators, always afresh because it takes a second
 layout:
 	rm -rf build/layout

@@ -1,7 +1,7 @@
 * aac_osc supply current in power-down, clock running
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include macro.spice
+.include macro_gate.spice
 .param vdd=1.8 tank_q=10
 
 VDD vdd 0 {vdd}
@@ -21,7 +21,7 @@ CREADY ready 0 5f
 
 * average over 20 clock cycles after the nodes settle
 .save i(VDD) i(VPIN) v(ready)
-.tran 50p 1.5u
+.tran 100p 1.5u
 .meas tran supply_a avg i(VDD) from=1.1u to=1.5u
 .meas tran iset_a avg i(VPIN) from=1.1u to=1.5u
 .meas tran ready_max_v max v(ready) from=1.1u to=1.5u

@@ -1,0 +1,12 @@
+* aac_osc netlists with the routed gate-level logic
+
+.include ../netlist/aac_core.spice
+.include ../netlist/aac_detect.spice
+.include ../netlist/aac_lpf.spice
+.include ../netlist/aac_amp.spice
+.include ../netlist/aac_cmp.spice
+.include ../netlist/aac_bias.spice
+.include ../netlist/ready_qual_gate.spice
+.include ../netlist/aac_osc.spice
+.include tank.spice
+.include package.spice

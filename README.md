@@ -46,7 +46,7 @@ The tank's floating capacitor must be chosen so that it, the board capacitance a
 
 ## Results
 
-The figures below come from `signoff run signoff/aac_osc.toml` (the whole sign-off, as `make test` runs it) over tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low). aac_detect is the extracted layout in every whole-circuit run, and the other blocks are schematics with estimated wire loads and junction areas. The logic is the d_cosim view of rtl/ready_qual.sv. The run was made just before a switch across the amplifier's zero resistor was dropped; the precharge rows are from `signoff sim signoff/aac_osc.toml precharge --corner tt,slow_cold,fast_hot` after that change. Every row of the design is met; the model, logic bench and flow rows are not built yet (signoff/pending).
+The figures below come from `signoff run signoff/aac_osc.toml` (the whole sign-off, as `make test` runs it) over tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low). aac_detect is the extracted layout in every whole-circuit run, and the other blocks are schematics with estimated wire loads and junction areas. The logic is the d_cosim view of rtl/ready_qual.sv. The run was made just before a switch across the amplifier's zero resistor was dropped; the precharge rows are from `signoff sim signoff/aac_osc.toml precharge --corner tt,slow_cold,fast_hot` after that change. Every row of the design is met; the model and logic bench rows are not built yet (signoff/pending).
 
 | Figure | Limit | Result | Worst at | Bench | Source |
 |---|---|---|---|---|---|
@@ -68,13 +68,13 @@ The figures below come from `signoff run signoff/aac_osc.toml` (the whole sign-o
 | Swing at the pins and across the tank, three packages | 0.70 to 0.90 V (own rows) | 0.799 to 0.850 V, 0.793 to 0.845 V | fast_hot | startup | extracted detector |
 | Frequency, three packages | 250 to 270 MHz (own row) | 251.2 to 255.7 MHz | fast_hot | startup | extracted detector |
 | 2f ripple on VDET, VREF, V90 | at most 5 mV pp (own rows) | 4.09, 1.81, 1.66 mV | fast_hot, tt | startup | extracted detector |
-| Power-down current, VDD and ISET pin, clock running | at most 1 uA | 0.292 uA | fast_hot | pd | schematic logic view |
+| Power-down current, VDD and ISET pin, clock running | at most 1 uA | 0.300 uA | fast_hot | pd | routed gate netlist of the logic |
 | Peak swing after release, Q = 20, three host cases | at most 1.98 V (own row) | 1.10 to 1.45 V | fast_hot | startup | extracted detector |
 | Release precharge after 1 ms of power-down | at most 300 ns (own row) | 93 to 117 ns | slow_cold | precharge | schematic |
 | VTAIL against PARK at the end of the precharge | at most 40 mV (own row) | 30 mV | tt | precharge | schematic |
 | Active power, Q = 10 | at most 3.6 mW | 1.22 mW | tt | startup | extracted detector |
 
-The 30-sample spread meets its row but not the 1.5% aimed for, and two figures at the crossings miss a budget (doc/mismatch.md, doc/crossings.md); both are listed in signoff/pending. The power-down current counts the d_cosim view of the logic, which draws nothing, so the logic's leakage is not counted until the routed gate netlist exists.
+The 30-sample spread meets its row but not the 1.5% aimed for, and two figures at the crossings miss a budget (doc/mismatch.md, doc/crossings.md); both are listed in signoff/pending. The power-down row simulates the routed gate netlist of the logic (build/ready_qual.cdl, written by `make flow`) with the kit's cell SPICE and CLK running at 50 MHz. The logic adds about 8 nA at fast_hot to the 0.292 uA of the d_cosim view, which draws nothing.
 
 ![Start-up at tt](doc/startup_tt.png)
 
@@ -166,3 +166,22 @@ Records too long for CI are make targets, and their results are kept in doc/:
 | layout/ | the Magic script that draws aac_detect |
 | signoff/ | the configurations, the locked limits and the pending list |
 | doc/ | the design review, the design failures met so far, the mismatch and crossing records with their scripts, and the plot and layout picture scripts |
+
+## Logic flow
+
+The ready qualifier (rtl/ready_qual.sv) is placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow under $FLOW_HOME. `make flow` (part of `make`) runs flow/run.py, which runs the flow into build/flow, times the routed database at both corners and writes the gate netlist build/ready_qual.cdl with write_cdl against the kit's CDL masters. The pd bench simulates that netlist and fails if it is missing. The run takes about 50 s on 3 cores.
+
+| Setting | Value |
+|---|---|
+| Corners | ss, 1.60 V, -40 C and ff, 1.95 V, -40 C |
+| Clock | 50 MHz on the output of the and2b_1 clock gate, generated from CLK |
+| Derate | 0.95 early, 1.05 late |
+| PD, COMP, READY | asynchronous, bounded by a 5 ns max delay |
+| Hold margin | 0.1 ns |
+
+| Figure (`signoff sim signoff/aac_osc.toml flow`) | Value |
+|---|---|
+| setup_slack_ns | 2.834 |
+| hold_slack_ns | 0.094 |
+| route_violations | 0 |
+| cells, taps included | 54 |
