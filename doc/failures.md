@@ -117,3 +117,17 @@ At ss with resistors and capacitors low (1.62 V, -40 C), the loop bench gave 59.
 ## Icarus and the logic bench
 
 vvp crashed without a message when an automatic function of the logic bench declared its own initialised array. The arrays now sit at module level. Icarus also refuses inout ports on functions, so a shared random-draw function with a seed argument did not elaborate, and each random stream (COMP, PD) has its own draw function reading its own seed.
+
+## Model block benches
+
+- The precharge latch of aac_bias has two DC solutions, and under the sign-off's ngspice settings a `.nodeset` did not hold it at fast_hot. DONE, DONEB and PRE sat near 0.8 V, PARK came out at 0.53 V in place of 0.71 V and the tail carried 0.04 mA. The model's block decks now hold the running state with `.ic` through each transient's operating point, and the amplifier deck takes its bias from bench sinks.
+- An operating point taken after a transient in the same ngspice run came back with the pair nearly off or lopsided. Each analysis now starts with `reset`, and the model bench fails when the pair's two transconductances differ by more than 5%.
+- A vector made with `let` before a second operating point was gone afterwards, so the park level was lost. It is now copied into a control variable at once.
+- The bench's check for ngspice errors ignored case and matched the figure name `error_v`. It now looks for `Error:` and ngspice's abort messages only.
+
+## Flow and gate netlist
+
+- This OpenROAD build rejects `report_worst_slack -corner` (STA-0562), because it works with scenes. The flow script reads `report_checks -path_delay max|min -scenes CORNER -format slack_only`.
+- The slack parser ran on into the "netlist written" line after the last table. A section now ends at the first blank line after its rows.
+- `write_cdl` names the routed top ready_qual with its own pin order (CLK COMP PD READY VSS VDD), which clashes with the subcircuit that aac_osc instantiates. The routed netlist is included inside a wrapper of that name, where ngspice keeps it local.
+- With 50 ps steps the pd bench on the gate netlist took 116 s of CPU, at the 120 s budget. A 100 ps step halves it and moves the figure by 1 nA.
