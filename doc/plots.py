@@ -11,7 +11,13 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from measure.waveform import envelope, read_table
+import json
+
+import numpy as np
+
+from measure.waveform import envelope, read_table, swing
+from model import aac_model
+from model.sweeps import swing_at
 
 
 
@@ -53,6 +59,41 @@ def main():
     axis.set_title("Envelope after ISET steps of +10% at 1 us and back at 2 us\n(schematic, extracted aac_detect)", fontsize=10)
     figure.tight_layout()
     figure.savefig("doc/step_envelope.png", dpi=90)
+
+    # plot swing against tank Q, model curve and transistor points at tt
+    print("plotting doc/swing_vs_q.png")
+    record = json.loads((runs / "model" / "tt" / "model.json").read_text())
+    tanks = np.linspace(4, 30, 53)
+    figure, axis = plt.subplots(figsize=(7, 3.5))
+    axis.plot(tanks, [swing_at(record, q, 0.0)["swing_v"] for q in tanks], label="model")
+    points = {}
+    for q in (6, 10, 20):
+        table = read_table(runs / "qsweep" / "tt" / f"q{q}.dat", ["diff"])
+        points[q] = swing(table["time"], table["diff"])
+    axis.plot(list(points), list(points.values()), "o", label="transistors (qsweep)")
+    axis.set_xlabel("tank Q")
+    axis.set_ylabel("swing (V peak)")
+    axis.set_ylim(0.7, 0.9)
+    axis.legend(fontsize=8)
+    axis.set_title("Swing against tank Q at tt (model; transistors: schematic, extracted aac_detect)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig("doc/swing_vs_q.png", dpi=90)
+
+    # plot the Leeson estimate against offset at tt
+    print("plotting doc/phase_noise.png")
+    state = record["state"]
+    offsets = np.logspace(4, 7, 61)
+    noise = [aac_model.leeson_dbc(state["noise_factor"], 300.15, state["p_sig_w"], offset=offset)
+             for offset in offsets]
+    figure, axis = plt.subplots(figsize=(7, 3.5))
+    axis.semilogx(offsets, noise, label=f"F = {state['noise_factor']:.1f}")
+    axis.axhline(-112, color="gray", linestyle="--", label="-112 dBc/Hz at 100 kHz (stretch)")
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("L (dBc/Hz)")
+    axis.legend(fontsize=8)
+    axis.set_title("Phase noise, Leeson estimate with F from .noise of the core, tt, Q = 10 (model)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig("doc/phase_noise.png", dpi=90)
 
 
 if __name__ == "__main__":

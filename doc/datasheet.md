@@ -17,8 +17,8 @@ Every figure below holds over 1.62 to 1.98 V and -40 to 85 C with a tank Q of 10
 | Overshoot after a 10% ISET step | | 0.35 | 20 | % | schematic, extracted aac_detect |
 | Oscillation frequency, reference tank | 250 | 257.5 | 270 | MHz | schematic, extracted aac_detect |
 | Active power, tt | | 1.22 | 3.6 | mW | schematic, extracted aac_detect |
-| Power-down current, VDD and ISET, fast_hot | | 0.29 | 1 | uA | schematic |
-| Phase noise at 100 kHz (stretch) | | | -112 | dBc/Hz | model, estimate from .noise |
+| Power-down current, VDD and ISET, fast_hot | | 0.30 | 1 | uA | schematic, routed gates of the logic |
+| Phase noise at 100 kHz (stretch, not met) | | -108.7 | -112 | dBc/Hz | model, estimate from .noise |
 
 The typical values are from tt (1.8 V, 27 C). The limits are the specification's, and the results are from `signoff run signoff/aac_osc.toml` in CI on a clean clone.
 
@@ -65,7 +65,7 @@ The host may leave ISET flowing in power-down, or stop it and restart it after P
 
 ## Power-down and start-up
 
-Hold PD high while VDD ramps up, because the precharge latch inside the macro is cleared only by PD. In power-down every branch from VDD is off and the ISET pin is blocked, so the macro draws 0.29 uA at fast_hot with the ISET source flowing and CLK running.
+Hold PD high while VDD ramps up, because the precharge latch inside the macro is cleared only by PD. In power-down every branch from VDD is off and the ISET pin is blocked, so the macro draws 0.30 uA at fast_hot with the ISET source flowing and CLK running, 8 nA of it in the logic's routed gates.
 
 When PD falls, the macro first precharges its mirror lines and tail gate from the ISET current, which takes 98 to 118 ns after a long power-down, and only then closes the core's switch. The tail starts near half its Q = 10 current, the tank starts from the common-mode step, and the loop settles the swing within about 0.5 us. The comparator's flag COMP is held low during the precharge, so it never rises before the swing exists. The ready qualifier synchronises COMP in two flip-flops and raises READY once COMP has been high for 32 further cycles of CLK, so READY follows COMP by 34 cycles (0.68 us at 50 MHz). A low COMP for one synchronised cycle, or PD, clears READY. In regulation READY never fell in any corner, host case or mismatch sample.
 
@@ -75,6 +75,30 @@ When PD falls, the macro first precharges its mirror lines and tail gate from th
 | PD falls to COMP high | 0.46 us | startup, schematic with extracted aac_detect |
 | PD falls to READY high | 1.14 us | startup, schematic with extracted aac_detect |
 
+## Model
+
+model/aac_model.py predicts the regulated swing from block benches that the `model` bench runs at the same corner: the detector's transfer (aac_detect, extracted, with aac_lpf, driven by a 260 MHz sine about the core's common mode) inverted at the setting level, corrected by the loop's finite DC gain from aac_amp and aac_core with the tank. It agrees with the whole circuit on transistors within 0.4 to 0.7% (`signoff sim signoff/aac_osc.toml model --corner CORNER`, against the 5% limit).
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Model swing | 0.816 V | 0.796 V | 0.847 V |
+| Transistor swing | 0.821 V | 0.799 V | 0.851 V |
+| Difference | 0.63% | 0.43% | 0.39% |
+| Detector slope | 0.275 | 0.278 | 0.273 |
+| Loop DC gain | 51.7 dB | 53.2 dB | 50.2 dB |
+| Noise factor F | 16.4 | 22.3 | 14.1 |
+| Phase noise at 100 kHz, estimate | -108.7 dBc/Hz | -108.2 dBc/Hz | -108.9 dBc/Hz |
+
+Swing against tank Q from 4 to 30 and against ISET from -20% to +20% at each corner is in doc/model_sweeps.md (`make model-sweeps`). The model's swing is flat within 0.3% over Q, while the transistors move by 0.9% between Q = 6 and 20. So the loop's finite gain is not what sets the transistors' change, and the sweeps leave out the change of the core's common mode and ripple with the tail current. An ISET error of 10% moves the swing by about 8.5%.
+
+![Swing against tank Q](swing_vs_q.png)
+
+The phase noise is Leeson's equation with the noise factor F from .noise of the core at its operating point, the pair's and tail's output noise at the tank over that of R_p alone. ngspice's devices make no noise in transient, so the figure is an estimate. It misses the -112 dBc/Hz stretch goal by about 3.5 dB, because F is 14 to 22 against about 7 needed. Most of F comes from the 715 ohm gate resistors, which keep the pair stable through a package, and from the pair's channel noise at the zero-swing operating point, which overstates it for a switching pair.
+
+![Phase noise estimate](phase_noise.png)
+
+The model's start-up envelope does not match the transistors and is not fitted. From the pair's small-signal G_m at the park current it grows at 132 per us at tt against 83 per us on transistors, and it reaches 90% of the final swing 162 ns later than the transistors, which skip the loop's settling from the park swing because the amplifier slews VTAIL past its final level at first.
+
 ## The aac_detect layout
 
 ![aac_detect layout](aac_detect_layout.png)
@@ -83,7 +107,8 @@ The rectifier and its replica are drawn in common centroid, with the load and se
 
 ## Limits of this data
 
-- Phase noise is an estimate. ngspice's devices are silent in transient, so the figure comes from Leeson's equation with a noise factor taken from .noise of the core at its operating point.
+- Phase noise is an estimate from .noise, and it misses the stretch goal of -112 dBc/Hz.
+- The model's start-up envelope is not fitted and runs slower than the transistors'.
 - The figures are from schematics with estimated wire loads, except for aac_detect, which is extracted. The other analog blocks are not drawn.
 - At ss with low resistors and capacitors (1.62 V, -40 C), a crossing outside the three sign-off corners, the schematic detector's zero-swing offset is -3.18 mV, beyond the drawn detector's own limit of 3 mV (doc/crossings.md). The swing rows at slow_cold are met.
 - A startup run takes about 134 s of CPU on this project's machine, against the 120 s aimed for in CI.
