@@ -104,8 +104,8 @@ Findings after the first cut
    * - 10
      - A gate netlist written by yosys write_spice is miswired.
      - high
-     - Not built yet. The routed netlist of ready_qual will be written with OpenROAD's write_cdl.
-     - Open in signoff/pending under flow.
+     - flow/run.py writes the routed netlist of ready_qual with OpenROAD's write_cdl against the kit's CDL masters, and the pd bench simulates it inside a wrapper with the kit's cell SPICE and CLK running.
+     - tests/test_gate_netlist.py checks every instance's node count and supply nets against its master (and fails on a dropped pin, VGND on a signal net and the write_spice pin order). pd_current and pd_current_with_iset at fast_hot on the gate netlist (pd bench), 0.300 uA with 8 nA in the logic.
    * - 11
      - After a long power-down the ISET node has discharged through its diode and the tail is off at release.
      - high

@@ -170,6 +170,17 @@ Records too long for CI are make targets, and their results are kept in doc/:
 | `make crossings` | each block's bench at the crossings of the specification's ranges, doc/crossings.md |
 | `make model-sweeps` | the model's swing against tank Q and ISET at each corner, doc/model_sweeps.md |
 
+## Planted faults
+
+Each fault is a patch in tests/faults/ that `signoff run` applies to a copy, and its row must fail.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| layout_replica_source | a replica follower's sources on RECT in layout/aac_detect.tcl | lvs of aac_detect |
+| circuit_tail_boost | the tail-gate boost units of aac_bias 10 times too long | precharge_vtail |
+| circuit_model_compensation | the compensation capacitor of aac_amp 4.3 um long in place of 43 um, which moves the model's crossover from 1.06 to 4.13 MHz at tt (`signoff sim signoff/aac_osc.toml model --corner tt` on the patched copy) | loop_phase_margin (24.4 degrees at tt) |
+| logic_count_short | the qualifier's count compared with 30 in place of 31 | logic_bench |
+
 ## Files
 
 | Folder | Contents |
