@@ -124,7 +124,7 @@ The drawn detector lowers the swing by about 1% against its schematic at tt (0.8
 
 ## Using it
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog, Magic, Netgen and KLayout, Python 3 with numpy and pytest, and `signoff`, the sign-off command that judges every row of signoff/aac_osc.toml and signoff/aac_detect.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list.
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog, Magic, Netgen and KLayout, OpenROAD with Yosys and the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with numpy and pytest (and matplotlib for `make plots`), and `signoff`, the sign-off command that judges every row of signoff/aac_osc.toml and signoff/aac_detect.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
@@ -133,7 +133,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus
 | `make test` | runs the project's own tests, then `signoff run` whole on each configuration in signoff/ |
 | `signoff sim signoff/aac_osc.toml BENCH --corner tt,slow_cold,fast_hot` | runs one bench at the named corners |
 
-`make test` takes about 20 minutes on 8 cores. A whole sign-off of aac_osc runs 33 startup, 6 step, 30 mismatch, 4 loop, 3 precharge, one qsweep and one pd run. The wall time of one run of each bench, with 8 runs sharing the 8 cores of this project's machine, is below.
+`make test` takes about 20 minutes on 8 cores. A whole sign-off of aac_osc runs 33 startup, 6 step, 30 mismatch, 4 loop, 3 precharge, 3 model, one qsweep, one pd, one logic and one flow run. The wall time of one run of each bench, with 8 runs sharing the 8 cores of this project's machine, is below.
 
 | Bench | Simulated | Wall time of one run |
 |---|---|---|
@@ -142,7 +142,9 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus
 | qsweep | 1.4 us, three analog cores | 238 s |
 | loop | 1.3 us and an AC sweep | 94 s |
 | mismatch | 1.2 us | 56 s |
-| pd | 1.5 us | 23 s |
+| pd | 1.5 us, gate netlist of the logic | 56 s |
+| model | block benches and one 1.5 us whole-circuit run | about 4 minutes |
+| flow | place and route of ready_qual | about 50 s |
 | precharge | 1 ms of power-down, then the release | 11 s |
 
 The model bench (`signoff sim signoff/aac_osc.toml model`) runs model/bench.py. It simulates benches/model_core.spice, model_detect.spice and model_amp.spice at the corner that signoff sets, computes the regulated swing, the start-up envelope and a Leeson estimate of the phase noise with model/aac_model.py, and runs benches/model_osc.spice, the whole circuit on transistors, to compare. It takes about 4 minutes at tt on one core. The phase noise is an estimate from .noise at the operating point, because ngspice's devices make no noise in a transient.
@@ -185,15 +187,16 @@ Each fault is a patch in tests/faults/ that `signoff run` applies to a copy, and
 
 | Folder | Contents |
 |---|---|
-| netlist/ | one hand-written SPICE subcircuit a block, aac_osc.spice wiring them with the wire loads, ready_qual.spice (the d_cosim view) |
+| netlist/ | one hand-written SPICE subcircuit a block, aac_osc.spice wiring them with the wire loads, ready_qual.spice (the d_cosim view) and ready_qual_gate.spice (the routed gates) |
 | rtl/ | ready_qual.sv and its co-simulation wrapper |
 | benches/ | ngspice testbenches, the reference tank and ISET source (tank.spice), and the Icarus testbench of the ready qualifier (logic/) |
 | measure/ | envelope, swing, ready-time, step and loop-gain measurements run after the benches |
+| flow/ | the OpenROAD flow's configuration for ready_qual and its script |
 | model/ | the Python model of swing, start-up envelope and phase noise, its command bench and the Q and ISET sweeps |
 | tests/ | tests of the measurement code and of the logic, and the planted faults (tests/faults/) |
 | layout/ | the Magic script that draws aac_detect |
 | signoff/ | the configurations, the locked limits and the pending list |
-| doc/ | the design review, the design failures met so far, the mismatch and crossing records with their scripts, and the plot and layout picture scripts |
+| doc/ | the datasheet and its table generator, the design review, the model's sweeps, the design failures met so far, the mismatch and crossing records with their scripts, and the plot and layout picture scripts |
 
 ## Logic flow
 
