@@ -19,7 +19,7 @@ SOURCES = {
     "pd": "schematic, routed gates of the logic",
     "loop": "schematic",
     "precharge": "schematic",
-    "model": "model, parameters from schematic block benches",
+    "model": "model, parameters from block benches (schematic, extracted aac_detect)",
     "logic": "RTL in Icarus",
     "flow": "routed layout of the logic",
 }

@@ -46,7 +46,7 @@ The tank's floating capacitor must be chosen so that it, the board capacitance a
 
 ## Results
 
-The figures below come from `signoff run signoff/aac_osc.toml` (the whole sign-off, as `make test` runs it, in CI on a clean clone of the commit that recorded the third mismatch sizing) over tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low). aac_detect is the extracted layout in every whole-circuit run, and the other blocks are schematics with estimated wire loads and junction areas. The logic is the d_cosim view of rtl/ready_qual.sv. Every row of the design is met; the model and flow rows are not built yet (signoff/pending). The logic rows are from `signoff sim signoff/aac_osc.toml logic`.
+The datasheet, doc/datasheet.md, is the user guide, and doc/datasheet_table.md lists every row with its limit, worst result, corner and source. The main figures below come from `signoff run signoff/aac_osc.toml` (the whole sign-off, as `make test` runs it) in CI on a clean clone of commit 40112b4, over tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low). aac_detect is the extracted layout in every whole-circuit run, and the other blocks are schematics with estimated wire loads and junction areas. The logic is the d_cosim view of rtl/ready_qual.sv, except in the pd bench, which simulates its routed gates. Every row is met and both configurations give SIGNOFF PASS. The stretch phase-noise figure is not met (-108.7 dBc/Hz against -112, model estimate).
 
 | Figure | Limit | Result | Worst at | Bench | Source |
 |---|---|---|---|---|---|
@@ -70,6 +70,9 @@ The figures below come from `signoff run signoff/aac_osc.toml` (the whole sign-o
 | 2f ripple on VDET, VREF, V90 | at most 5 mV pp (own rows) | 4.09, 1.81, 1.66 mV | fast_hot, tt | startup | extracted detector |
 | Power-down current, VDD and ISET pin, clock running | at most 1 uA | 0.300 uA | fast_hot | pd | routed gate netlist of the logic |
 | READY against the reference model, unknown outputs after reset | 0 | 0, 0 | | logic | RTL in Icarus |
+| Model swing against the transistors | at most 5% | 0.39 to 0.63% | tt | model | model, block benches at each corner |
+| Phase noise at 100 kHz (stretch) | at most -112 dBc/Hz | -108.7 dBc/Hz, not met | tt | model | model, estimate from .noise |
+| Setup and hold slack, slow and fast, routing violations | at least 0 ns, 0 | 2.834 ns, 0.094 ns, 0 | | flow | routed layout of the logic |
 | Peak swing after release, Q = 20, three host cases | at most 1.98 V (own row) | 1.07 to 1.29 V | fast_hot | startup | extracted detector |
 | Release precharge after 1 ms of power-down | at most 300 ns (own row) | 98 to 118 ns | slow_cold | precharge | schematic |
 | VTAIL against PARK at the end of the precharge | at most 40 mV (own row) | 26 mV | tt | precharge | schematic |
