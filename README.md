@@ -48,37 +48,37 @@ The tank's floating capacitor must be chosen so that it, the board capacitance a
 
 The datasheet, doc/datasheet.md, is the user guide, and doc/datasheet_table.md lists every row with its limit, worst result, corner and source. The main figures below come from `signoff run signoff/aac_osc.toml` (the whole sign-off, as `make test` runs it) in CI on a clean clone of commit 40112b4, over tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low). aac_detect is the extracted layout in every whole-circuit run, and the other blocks are schematics with estimated wire loads and junction areas. The logic is the d_cosim view of rtl/ready_qual.sv, except in the pd bench, which simulates its routed gates. Every row is met and both configurations give SIGNOFF PASS. The stretch phase-noise figure is not met (-108.7 dBc/Hz against -112, model estimate).
 
-| Figure | Limit | Result | Worst at | Bench | Source |
-|---|---|---|---|---|---|
-| Swing, Q = 10 | 0.70 to 0.90 V | 0.798 to 0.850 V | fast_hot | startup | extracted detector |
-| Swing at tt | 0.70 to 0.90 V | 0.821 V | tt | startup | extracted detector |
-| Swing deviation over Q = 6 and 20, tt | at most 5% (stretch 3%) | 0.89% | tt | qsweep | extracted detector |
-| Swing sigma over mean, 30 samples | at most 2% | 1.30% (1.12% on 100 samples, doc/mismatch.md) | tt | mismatch | extracted detector |
-| READY after release | at most 2 us | 1.08 to 1.16 us | slow_cold | startup | extracted detector |
-| READY, ISET restarted 100 ns after release, and after a 1 us PD pulse | at most 2 us (own row) | 0.97 to 1.32 us | slow_cold | startup | extracted detector |
-| Swing error at READY | at most 5% | 0.08% (0.10% in the host cases) | fast_hot | startup | extracted detector |
-| COMP rises before the swing, READY drops | 0 (own rows) | 0, 0 in every host case and sample | | startup, mismatch | extracted detector |
-| Overshoot after a 10% ISET step | at most 20% | 0.35% | fast_hot | step | extracted detector |
-| Overshoot after a 10% ISET step, Q = 20 | at most 10% (own row) | 0.48% | slow_cold | step | extracted detector |
-| Envelope ripple after the steps, Q = 20 | at most 2% | 0.10% | fast_hot | step | extracted detector |
-| Phase margin, Q = 20 | at least 60 degrees (own row) | 69.2 degrees | slow_cold | loop | schematic |
-| Crossover, Q = 10, tt | 1 to 1.5 MHz (own row) | 1.10 MHz | tt | loop | schematic |
-| Settled swing, Q = 6 | at least 0.70 V | 0.795 V | slow_cold | startup | extracted detector |
-| Frequency | 250 to 270 MHz | 253.7 to 259.0 MHz | fast_hot | startup | extracted detector |
-| Swing at the pins and across the tank, three packages | 0.70 to 0.90 V (own rows) | 0.800 to 0.853 V, 0.795 to 0.848 V | fast_hot | startup | extracted detector |
-| Frequency, three packages | 250 to 270 MHz (own row) | 251.1 to 255.7 MHz | fast_hot | startup | extracted detector |
-| 2f ripple on VDET, VREF, V90 | at most 5 mV pp (own rows) | 4.09, 1.81, 1.66 mV | fast_hot, tt | startup | extracted detector |
-| Power-down current, VDD and ISET pin, clock running | at most 1 uA | 0.300 uA | fast_hot | pd | routed gate netlist of the logic |
-| READY against the reference model, unknown outputs after reset | 0 | 0, 0 | | logic | RTL in Icarus |
-| Model swing against the transistors | at most 5% | 0.39 to 0.63% | tt | model | model, block benches at each corner |
-| Phase noise at 100 kHz (stretch) | at most -112 dBc/Hz | -108.7 dBc/Hz, not met | tt | model | model, estimate from .noise |
-| Setup and hold slack, slow and fast, routing violations | at least 0 ns, 0 | 2.834 ns, 0.094 ns, 0 | | flow | routed layout of the logic |
-| Peak swing after release, Q = 20, three host cases | at most 1.98 V (own row) | 1.07 to 1.29 V | fast_hot | startup | extracted detector |
-| Release precharge after 1 ms of power-down | at most 300 ns (own row) | 98 to 118 ns | slow_cold | precharge | schematic |
-| VTAIL against PARK at the end of the precharge | at most 40 mV (own row) | 26 mV | tt | precharge | schematic |
-| Active power, Q = 10 | at most 3.6 mW | 1.22 mW | tt | startup | extracted detector |
+| Figure | Limit | Result | Worst at | Bench | Source | Run |
+|---|---|---|---|---|---|---|
+| Swing, Q = 10 | 0.70 to 0.90 V | 0.798 to 0.850 V | fast_hot | startup | schematic, extracted aac_detect | CI, 40112b4 |
+| Swing at tt | 0.70 to 0.90 V | 0.821 V | tt | startup | schematic, extracted aac_detect | CI, 40112b4 |
+| Swing deviation over Q = 6 and 20, tt | at most 5% (stretch 3%) | 0.89% | tt | qsweep | schematic, extracted aac_detect | CI, 40112b4 |
+| Swing sigma over mean, 30 samples | at most 2% | 1.30% (1.12% on 100 samples) | tt | mismatch | schematic, extracted aac_detect | CI, 40112b4; 100 samples: `make mismatch-long` (doc/mismatch.md) |
+| READY after release | at most 2 us | 1.08 to 1.16 us | slow_cold | startup | schematic, extracted aac_detect | CI, 40112b4 |
+| READY, ISET restarted 100 ns after release, and after a 1 us PD pulse | at most 2 us (own row) | 0.97 to 1.32 us | slow_cold | startup | schematic, extracted aac_detect | CI, 40112b4 |
+| Swing error at READY | at most 5% | 0.08% (0.10% in the host cases) | fast_hot | startup | schematic, extracted aac_detect | CI, 40112b4 |
+| COMP rises before the swing, READY drops | 0 (own rows) | 0, 0 in every host case and sample | | startup, mismatch | schematic, extracted aac_detect | CI, 40112b4 |
+| Overshoot after a 10% ISET step | at most 20% | 0.35% | fast_hot | step | schematic, extracted aac_detect | CI, 40112b4 |
+| Overshoot after a 10% ISET step, Q = 20 | at most 10% (own row) | 0.48% | slow_cold | step | schematic, extracted aac_detect | CI, 40112b4 |
+| Envelope ripple after the steps, Q = 20 | at most 2% | 0.10% | fast_hot | step | schematic, extracted aac_detect | CI, 40112b4 |
+| Phase margin, Q = 20 | at least 60 degrees (own row) | 69.2 degrees | slow_cold | loop | schematic | CI, 40112b4 |
+| Crossover, Q = 10, tt | 1 to 1.5 MHz (own row) | 1.10 MHz | tt | loop | schematic | CI, 40112b4 |
+| Settled swing, Q = 6 | at least 0.70 V | 0.795 V | slow_cold | startup | schematic, extracted aac_detect | CI, 40112b4 |
+| Frequency | 250 to 270 MHz | 253.7 to 259.0 MHz | fast_hot | startup | schematic, extracted aac_detect | CI, 40112b4 |
+| Swing at the pins and across the tank, three packages | 0.70 to 0.90 V (own rows) | 0.800 to 0.853 V, 0.795 to 0.848 V | fast_hot | startup | schematic, extracted aac_detect | CI, 40112b4 |
+| Frequency, three packages | 250 to 270 MHz (own row) | 251.1 to 255.7 MHz | fast_hot | startup | schematic, extracted aac_detect | CI, 40112b4 |
+| 2f ripple on VDET, VREF, V90 | at most 5 mV pp (own rows) | 4.09, 1.81, 1.66 mV | fast_hot, tt | startup | schematic, extracted aac_detect | CI, 40112b4 |
+| Power-down current, VDD and ISET pin, clock running | at most 1 uA | 0.300 uA | fast_hot | pd | schematic, routed gates of the logic | CI, 40112b4 |
+| READY against the reference model, unknown outputs after reset | 0 | 0, 0 | | logic | RTL in Icarus | CI, 40112b4 |
+| Model swing against the transistors | at most 5% | 0.39 to 0.63% | tt | model | model against schematic, extracted aac_detect | CI, 40112b4 |
+| Phase noise at 100 kHz (stretch) | at most -112 dBc/Hz | -108.7 dBc/Hz, not met | tt | model | model, estimate from .noise | CI, 40112b4 |
+| Setup and hold slack, slow and fast, routing violations | at least 0 ns, 0 | 2.834 ns, 0.094 ns, 0 | | flow | routed layout of the logic, OpenROAD parasitics | CI, 40112b4 |
+| Peak swing after release, Q = 20, three host cases | at most 1.98 V (own row) | 1.07 to 1.29 V | fast_hot | startup | schematic, extracted aac_detect | CI, 40112b4 |
+| Release precharge after 1 ms of power-down | at most 300 ns (own row) | 98 to 118 ns | slow_cold | precharge | schematic | CI, 40112b4 |
+| VTAIL against PARK at the end of the precharge | at most 40 mV (own row) | 26 mV | tt | precharge | schematic | CI, 40112b4 |
+| Active power, Q = 10 | at most 3.6 mW | 1.22 mW | tt | startup | schematic, extracted aac_detect | CI, 40112b4 |
 
-The 30-sample spread meets its row but not the 1.5% aimed for, and two figures at the crossings miss a budget (doc/mismatch.md, doc/crossings.md); both are listed in signoff/pending. The power-down row simulates the routed gate netlist of the logic (build/ready_qual.cdl, written by `make flow`) with the kit's cell SPICE and CLK running at 50 MHz. The logic adds about 8 nA at fast_hot to the 0.292 uA of the d_cosim view, which draws nothing.
+CI, 40112b4 is `signoff run` of both configurations in `.ci/run` on a clean clone of that commit. The power-down row simulates the routed gate netlist of the logic (build/ready_qual.cdl, written by `make flow`) with the kit's cell SPICE and CLK running at 50 MHz. The logic adds about 8 nA at fast_hot to the 0.292 uA of the d_cosim view, which draws nothing. What is not met stands in signoff/pending: the stretch phase-noise figure, the CPU time of a startup run against the 120 s aimed for, and the detector's offset at one crossing outside the sign-off corners (doc/crossings.md).
 
 ![Start-up at tt](doc/startup_tt.png)
 

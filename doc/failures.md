@@ -131,3 +131,7 @@ vvp crashed without a message when an automatic function of the logic bench decl
 - The slack parser ran on into the "netlist written" line after the last table. A section now ends at the first blank line after its rows.
 - `write_cdl` names the routed top ready_qual with its own pin order (CLK COMP PD READY VSS VDD), which clashes with the subcircuit that aac_osc instantiates. The routed netlist is included inside a wrapper of that name, where ngspice keeps it local.
 - With 50 ps steps the pd bench on the gate netlist took 116 s of CPU, at the 120 s budget. A 100 ps step halves it and moves the figure by 1 nA.
+
+## Conflict markers in the configuration
+
+Merging three branches that each added a bench to signoff/aac_osc.toml left git's conflict markers in that file in one merge commit, because only signoff/pending had been resolved by hand. pytest passed, since no test reads the configuration, and the next `signoff sim` stopped with SIGNOFF ERROR (Invalid statement). The file was mended in the next merge. `signoff validate signoff/aac_osc.toml` reads a configuration without running anything and shows such a slip at once.
