@@ -18,7 +18,7 @@ VMEAS vdd vddc 0
 Xcore t1 t2 ct vtail pdb vddc 0 aac_core
 Xdetect t1 t2 ct isrc isnk rect vref v90 pd vdd 0 aac_detect
 Xlpf rect vdet 0 aac_lpf
-Xbias iset pd pdb hold run 0 comp park park iamp icmp isrc isnk vdd 0 aac_bias
+Xbias iset pd pdb hold dhold open run 0 comp vdd vdd park park iamp icmp isrc isnk vdd 0 aac_bias
 VIAMP vdd iamp 0
 VICMP vdd icmp 0
 

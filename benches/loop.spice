@@ -14,11 +14,11 @@ VBG bg 0 1.2
 Xiset iset bg 0 iset_source
 Xtank t1 t2 ct 0 tank
 Xcore t1 t2 ct vtail pdb vdd 0 aac_core
-Xdetect t1 t2 ct isrc isnk rect vref v90 hold vdd 0 aac_detect
+Xdetect t1 t2 ct isrc isnk rect vref v90 dhold vdd 0 aac_detect
 Xlpf rect vdet 0 aac_lpf
 Xamp vref vdet amp_out park iamp hold pdb vdd 0 aac_amp
 Xcmp vdet v90 compr icmp pd run vdd 0 aac_cmp
-Xbias iset pd pdb hold run compr comp park vtail iamp icmp isrc isnk vdd 0 aac_bias
+Xbias iset pd pdb hold dhold open run compr comp vdd ct park vtail iamp icmp isrc isnk vdd 0 aac_bias
 CCOMP comp 0 2f
 
 * wire loads as in aac_osc.spice

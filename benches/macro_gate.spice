@@ -6,6 +6,7 @@
 .include ../netlist/aac_amp.spice
 .include ../netlist/aac_cmp.spice
 .include ../netlist/aac_bias.spice
+.include ../netlist/aac_tank.spice
 .include ../netlist/ready_qual_gate.spice
 .include ../netlist/aac_osc.spice
 .include tank.spice

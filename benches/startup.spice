@@ -32,6 +32,9 @@ CREADY ready 0 5f
 
 .save v(t1) v(t2) v(ready) v(pd) v(xdut.comp) i(VDD) v(xtank.k1) v(xtank.k2)
 .save v(xdut.xanalog.vdet) v(xdut.xanalog.vref) v(xdut.xanalog.v90)
+.save v(ct) v(vdd) v(xdut.xanalog.xcore.g1) v(xdut.xanalog.xcore.g2) v(xdut.xanalog.xcore.tail)
+.save v(xdut.xanalog.vtail) v(xdut.xanalog.pdb) v(xdut.xanalog.rect)
+.save v(xdut.xanalog.xdetect.drect) v(xdut.xanalog.xdetect.drepl) v(xdut.xanalog.xdetect.reps)
 .tran 20p {tstop}
 .meas tran supply_a avg i(VDD) from={tstop - 0.5u} to={tstop}
 .meas tran power_mw param='-supply_a*vdd*1000'
@@ -45,6 +48,18 @@ let ready = v(ready)
 let pd = v(pd)
 let comp = v(xdut.comp)
 wrdata startup.dat diff ready pd comp
+
+* write the terminals of the core switch, tail, pair and followers
+let g1 = v(xdut.xanalog.xcore.g1)
+let g2 = v(xdut.xanalog.xcore.g2)
+let tail = v(xdut.xanalog.xcore.tail)
+let vtail = v(xdut.xanalog.vtail)
+let pdb = v(xdut.xanalog.pdb)
+let rect = v(xdut.xanalog.rect)
+let drect = v(xdut.xanalog.xdetect.drect)
+let drepl = v(xdut.xanalog.xdetect.drepl)
+let reps = v(xdut.xanalog.xdetect.reps)
+wrdata stress.dat t1 t2 ct vdd g1 g2 tail vtail pdb rect drect drepl reps
 
 * measure the tank's own swing and the 2f ripple over the last 50 cycles
 let t_end = time[length(time) - 1]

@@ -4,14 +4,14 @@
 set follower_w 5.0
 set follower_l 1.0
 set res_w 1.41
-set res_l 7.1
+set res_l 6.9
 set source_w 10.0
 set source_l 3.0
 set source_fingers 3
 set sink_w 10.0
 set sink_l 4.0
 set sink_fingers 4
-set header_w 4.0
+set header_w 8.0
 set header_l 0.15
 set filter_w 0.69
 set filter_l 40.0

@@ -2,6 +2,7 @@
 
 import numpy as np
 
+from measure import stress
 from measure.waveform import (MeasureError, crossings, data_dir, envelope, frequency,
                               read_table, report, run, supply, swing)
 
@@ -75,8 +76,13 @@ def main():
     vdd = supply()
     table = read_table(data_dir() / "startup.dat", ["diff", "ready", "pd", "comp"])
     figures, reason = measure(table, vdd)
+
+    # take device and pin voltages over the whole run
+    strained, device = stress.measure(data_dir() / "stress.dat", vdd)
+    figures.update(strained)
     for name, value in figures.items():
         report(name, value)
+    print(f"largest device voltage on the {device}")
     if reason:
         print(reason)
 

@@ -1,6 +1,6 @@
 * aac_bias reference, park level, mirrors and release precharge
 
-.subckt aac_bias ISET PD PDB HOLD RUN COMPR COMP PARK VTAIL IAMP ICMP ISRC ISNK VDD VSS
+.subckt aac_bias ISET PD PDB HOLD DHOLD OPEN RUN COMPR COMP TOK CT PARK VTAIL IAMP ICMP ISRC ISNK VDD VSS
 
 * run enable
 * Logic gates are L = 0.5 um, because at L = 0.15 um each off device leaks 50 to 100 nA at fast_hot in power-down.
@@ -63,14 +63,42 @@ XHLN HOLD DONE VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.15 as=0.15 
 XIP PDB HOLD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ drives the core switch gate in a few ns, L of 0.5 for the power-down leakage
 XIN PDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ inverter pull-down
 
-* comparator output held until the precharge ends
+* comparator output held until the detector runs and the tank is found
 * The comparator runs from PD falling, so its own start-up pulse falls inside the precharge and is masked here.
 XCHP1 COMPN COMPR VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XCHP2 COMPN DONE VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XCHP2 COMPN OPEN VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XCHP3 COMPN TOK VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XCHN1 COMPN COMPR COMPA VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XCHN2 COMPA DONE VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XCHN2 COMPA OPEN COMPC VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XCHN3 COMPC TOK VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XCOP COMP COMPN VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XCON COMP COMPN VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2
+
+* centre tap held at VDD until the precharge ends
+* The precharge kicks the floating tank through the tail and switch capacitances, so it is held at the supply.
+XCTH CT DONE VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a few hundred ohm against a kick of tens of uA
+
+* centre tap sense, high once CT has come down from VDD
+* The lvt sense at a low current density trips a little before CT reaches the pair's VCM, so the
+* follower headers open with the tank already pulled down and the followers' charge cannot lift it.
+XCSP CS CT VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt at 0.25 uA/um trips with VSG below the pair's
+XCSN CSA IREF VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=1.6 nf=1 ad=0.46 as=0.46 pd=4.2 ps=4.2 $ a tenth of the ISET diode, 1 uA
+XCSS CS DONE CSA VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2 $ sink runs once the precharge ends
+XCSR CS HOLD VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2 $ reads not down until then
+
+* detector enable latch, set by the sense and cleared only by PD
+XOPP1 OPENA PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XOPP2 OPEN OPENB OPENA VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XOPN1 OPEN PD VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2
+XOPN2 OPEN OPENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2
+XOBP1 OPENBA CS VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XOBP2 OPENB OPEN OPENBA VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XOBN1 OPENB CS VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2
+XOBN2 OPENB OPEN VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2
+
+* follower header driver
+XDHP DHOLD OPEN VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XDHN DHOLD OPEN VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2
 
 * all senses agree
 XSTP1 SETA SK VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1.5 nf=1 ad=0.44 as=0.44 pd=3.6 ps=3.6

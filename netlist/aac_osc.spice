@@ -4,11 +4,12 @@
 
 * analog blocks
 Xcore T1 T2 CT VTAIL PDB VDD VSS aac_core
-Xdetect T1 T2 CT ISRC ISNK RECT VREF V90 HOLD VDD VSS aac_detect
+Xdetect T1 T2 CT ISRC ISNK RECT VREF V90 DHOLD VDD VSS aac_detect
 Xlpf RECT VDET VSS aac_lpf
 Xamp VREF VDET VTAIL PARK IAMP HOLD PDB VDD VSS aac_amp
 Xcmp VDET V90 COMPR ICMP PD RUN VDD VSS aac_cmp
-Xbias ISET PD PDB HOLD RUN COMPR COMP PARK VTAIL IAMP ICMP ISRC ISNK VDD VSS aac_bias
+Xtank T1 T2 CT ISRC OPEN PD TOK VDD VSS aac_tank
+Xbias ISET PD PDB HOLD DHOLD OPEN RUN COMPR COMP TOK CT PARK VTAIL IAMP ICMP ISRC ISNK VDD VSS aac_bias
 
 * wire loads of aac_core
 CW_T1 T1 VSS 20f
@@ -25,7 +26,12 @@ CW_VTAIL2 VTAIL VSS 5f
 * wire loads of aac_cmp
 CW_COMP COMP VSS 3f
 
+* wire loads of aac_tank
+CW_TOK TOK VSS 5f
+
 * wire loads of aac_bias
+CW_DHOLD DHOLD VSS 5f
+CW_OPEN OPEN VSS 5f
 CW_PDB PDB VSS 10f
 CW_HOLD HOLD VSS 5f
 CW_PARK PARK VSS 5f

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import mismatch, qsweep, startup, step
+from measure import mismatch, qsweep, startup, stress, step
 from measure.waveform import (MeasureError, crossings, envelope, frequency, read_table,
                               swing)
 
@@ -109,6 +109,17 @@ def test_swing_and_frequency_over_last_cycles():
     assert frequency(time, diff) == pytest.approx(258e6, rel=1e-4)
 
 
+def write_stress(folder, time, vdd=VDD, pin_peak=0.0, device_peak=0.0):
+    """Quiet node voltages, with one pin and one follower drain bump at 0.2 us."""
+    bump = np.exp(-(((time - 0.2e-6) / 2e-9) ** 2))
+    level = {name: np.full_like(time, 0.6 * vdd) for name in stress.nodes()}
+    level["vdd"] = np.full_like(time, vdd)
+    level["drect"] = vdd - 0.01 + device_peak * bump
+    level["drepl"] = np.full_like(time, vdd - 0.01)
+    level["ct"] = 0.6 * vdd + pin_peak * bump
+    write_table(folder / "stress.dat", {"time": time, **level})
+
+
 # start-up
 
 def startup_case(folder, pd_falls=True, ready_rises=True, pd_back_at=None, comp_pulses=()):
@@ -136,7 +147,11 @@ def startup_case(folder, pd_falls=True, ready_rises=True, pd_back_at=None, comp_
         comp[(time > start) & (time < start + 20e-9)] = VDD
     write_table(folder / "startup.dat",
                 {"time": time, "diff": diff, "ready": ready, "pd": pd, "comp": comp})
+    write_stress(folder, time)
     return release, amplitude, time
+
+
+STRESS = ("device_excess_mv", "pin_high_mv", "pin_low_mv")
 
 
 def test_startup_figures(tmp_path):
@@ -182,7 +197,7 @@ def test_startup_pd_rising_is_not_a_release(tmp_path):
     result = run_module("startup", tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert set(values) == {"swing_v", "freq_mhz", "peak_diff_v"}
+    assert set(values) == {"swing_v", "freq_mhz", "peak_diff_v", *STRESS}
     assert "PD never falls" in result.stdout
 
 
@@ -190,7 +205,7 @@ def test_startup_without_ready(tmp_path):
     startup_case(tmp_path, ready_rises=False)
     result = run_module("startup", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert set(figures(result.stdout)) == {"swing_v", "freq_mhz", "peak_diff_v"}
+    assert set(figures(result.stdout)) == {"swing_v", "freq_mhz", "peak_diff_v", *STRESS}
     assert "READY never rises" in result.stdout
 
 
@@ -216,6 +231,7 @@ def test_startup_counts_from_last_release(tmp_path, falls):
     comp = np.where(((time > first + 0.02e-6) & (time < rise)) | (time > last + 0.6e-6), VDD, 0.0)
     write_table(tmp_path / "startup.dat",
                 {"time": time, "diff": diff, "ready": ready, "pd": pd, "comp": comp})
+    write_stress(tmp_path, time)
 
     print(f"checking release at {last * 1e6:.1f} us after a first one at {first * 1e6:.1f} us")
     result = run_module("startup", tmp_path)
@@ -241,6 +257,7 @@ def test_startup_peak_excursion(tmp_path, sign):
     pd[time > 0.05e-6] = 0.0
     write_table(tmp_path / "startup.dat", {"time": time, "diff": diff, "ready": np.zeros_like(time), "pd": pd,
                                            "comp": np.zeros_like(time)})
+    write_stress(tmp_path, time)
     result = run_module("startup", tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
@@ -451,3 +468,54 @@ def test_time_going_backwards(tmp_path):
     path.write_text(" time diff\n 0 0\n 2e-12 0.1\n 1e-12 0.2\n 3e-12 0.3\n")
     with pytest.raises(MeasureError, match="backwards"):
         read_table(path, ["diff"])
+
+
+# device and pin voltages
+
+@pytest.mark.parametrize("device_peak, pin_peak", [(0.3, 0.1), (0.1, 0.3)])
+def test_stress_figures(tmp_path, device_peak, pin_peak):
+    time = irregular_time(0.4e-6, seed=8)
+    write_stress(tmp_path, time, pin_peak=pin_peak, device_peak=device_peak)
+    figures, device = stress.measure(tmp_path / "stress.dat", VDD)
+
+    # the drain bump rides on VDD - 10 mV against the bulk at VSS
+    assert figures["device_excess_mv"] == pytest.approx((device_peak - 0.01) * 1000, abs=1.0)
+    assert device.startswith("rectifier")
+    assert figures["pin_high_mv"] == pytest.approx((0.6 * VDD + pin_peak - VDD) * 1000, abs=1.0)
+    assert figures["pin_low_mv"] == pytest.approx(-0.6 * VDD * 1000, abs=1.0)
+
+
+def test_stress_picks_the_worst_device_in_either_order():
+    time = np.linspace(0, 1e-6, 101)
+    table = {"time": time, "a": np.full_like(time, 1.0), "b": np.full_like(time, 0.2),
+             "c": np.full_like(time, 1.5), "d": np.full_like(time, -0.5)}
+    first = {"small": ("a", "b", "vss", "vss"), "large": ("c", "d", "vss", "vss")}
+    second = dict(reversed(list(first.items())))
+    assert stress.largest_device_voltage(table, first) == (2.0, "large")
+    assert stress.largest_device_voltage(table, second) == (2.0, "large")
+
+
+def test_stress_pin_below_ground_and_above_supply():
+    time = np.linspace(0, 1e-6, 101)
+    low = np.where(time > 0.5e-6, -0.25, 0.5)
+    table = {"time": time, "t1": low, "t2": np.full_like(time, 1.9), "ct": np.full_like(time, 0.7),
+             "vdd": np.full_like(time, 1.8)}
+    above, below = stress.pin_excursions(table, 1.8)
+    assert above == pytest.approx(0.1)
+    assert below == pytest.approx(0.25)
+
+
+def test_stress_missing_node_fails(tmp_path):
+    time = irregular_time(0.4e-6, seed=9)
+    write_stress(tmp_path, time)
+    spoil(tmp_path / "stress.dat", "column")
+    with pytest.raises(MeasureError):
+        stress.measure(tmp_path / "stress.dat", VDD)
+
+
+def test_startup_without_stress_table_fails(tmp_path):
+    startup_case(tmp_path)
+    (tmp_path / "stress.dat").unlink()
+    result = run_module("startup", tmp_path)
+    assert result.returncode != 0
+    assert "stress.dat" in result.stderr
