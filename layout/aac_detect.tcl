@@ -12,7 +12,7 @@ set sink_w 10.0
 set sink_l 4.0
 set sink_fingers 4
 set header_w 8.0
-set header_l 0.15
+set header_l 0.18
 set filter_w 0.69
 set filter_l 40.0
 set filter_cap 12.0

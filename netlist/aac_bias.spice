@@ -74,14 +74,20 @@ XCHN3 COMPC TOK VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 p
 XCOP COMP COMPN VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XCON COMP COMPN VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2
 
-* centre tap held at VDD until the precharge ends
+* centre tap held at VDD through the precharge
 * The precharge kicks the floating tank through the tail and switch capacitances, so it is held at the supply.
-XCTH CT DONE VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a few hundred ohm against a kick of tens of uA
+* The hold is released in power-down, because CT at VDD drives about 1.5 uA through the open core switch at fast_hot.
+XCGP1 CTG RUN VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XCGP2 CTG HOLD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XCGN1 CTG RUN CTGA VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XCGN2 CTGA HOLD VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XCTH CT CTG VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a few hundred ohm against a kick of tens of uA
 
 * centre tap sense, high once CT has come down from VDD
 * The lvt sense at a low current density trips a little before CT reaches the pair's VCM, so the
 * follower headers open with the tank already pulled down and the followers' charge cannot lift it.
-XCSP CS CT VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt at 0.25 uA/um trips with VSG below the pair's
+XCSE CSS HOLD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sense supply off until the precharge ends, because CT sags in a long power-down
+XCSP CS CT CSS VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt at 0.25 uA/um trips with VSG below the pair's
 XCSN CSA IREF VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=1.6 nf=1 ad=0.46 as=0.46 pd=4.2 ps=4.2 $ a tenth of the ISET diode, 1 uA
 XCSS CS DONE CSA VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2 $ sink runs once the precharge ends
 XCSR CS HOLD VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2 $ reads not down until then

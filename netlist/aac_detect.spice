@@ -3,8 +3,8 @@
 .subckt aac_detect T1 T2 CT ISRC ISNK RECT VREF V90 PD VDD VSS
 
 * follower drain headers
-XHR DRECT PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ holds the drain within 15 mV of VDD against the gates' coupled ripple at slow_cold
-XHP DREPL PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ matches XHR
+XHR DRECT PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.18 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ holds the drain within 15 mV of VDD against the gates' coupled ripple at slow_cold, L of 0.18 because at 0.15 each header leaked 0.15 uA at fast_hot
+XHP DREPL PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.18 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ matches XHR
 
 * rectifier followers
 XF1 DRECT T1 RECT VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=4 ad=2.9 as=2.9 pd=24 ps=24 $ lvt for headroom at slow_cold, W L of 20 um2 for 1 mV sigma
