@@ -3,7 +3,7 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include macro.spice
 .param vdd=1.8 tank_q=10
-.param vref_level=0.7 vtail_level=0.8
+.param vref_level=0.7 vtail_level=0.8 v90_level=0.68
 
 VDD vdd 0 {vdd}
 
@@ -34,6 +34,27 @@ VINJECT inn inn_dc DC 0 AC 1
 Xamp_held vref inn held park icmp pd on vdd 0 aac_amp
 VHELD held level 0
 
+* copy with its inputs quiet and a test current at its loaded output, for the output impedance
+IZBIAS izbias 0 2u
+Xamp_z vref inn_dc zout park izbias pd on vdd 0 aac_amp
+Xtank_z z1 z2 zct 0 tank
+Xcore_z z1 z2 zct zout on vdd 0 aac_core
+CW_VTAIL_Z zout 0 15f
+IZTEST 0 zout DC 0 AC 1
+
+* filter driven at RECT and loaded by an amplifier and a comparator input, as in aac_osc
+* RECT is an ideal source here, so the followers' output resistance is left out.
+IFLOAD ifload 0 2u
+ICLOAD icload 0 2u
+VRECT rect 0 DC {vref_level} AC 1
+Xlpf rect vdet 0 aac_lpf
+CW_VDET vdet 0 8f
+Xamp_load vref vdet load_out park ifload pd on vdd 0 aac_amp
+VLOAD_OUT load_out 0 {vtail_level}
+VV90 v90 0 {v90_level}
+Xcmp_load vdet v90 comp_load icload pd on vdd 0 aac_cmp
+CCOMP_LOAD comp_load 0 2f
+
 .control
 set num_threads=1
 
@@ -52,6 +73,23 @@ meas ac amp_gm_s find gm at=10k
 meas ac amp_unity_hz when gain=1 fall=1
 let amp_cout_f = amp_gm_s / (2 * pi * amp_unity_hz)
 print amp_gain amp_gm_s amp_unity_hz amp_cout_f
+
+* complex points for the loop model: output impedance, transconductance and filter
+foreach point 10 1e4 1e6 5e6 2e7
+  echo ac_point_hz = $point
+  let zout_re = real(v(zout))
+  let zout_im = imag(v(zout))
+  let gm_re = real(-i(vheld))
+  let gm_im = imag(-i(vheld))
+  let filter_re = real(v(vdet))
+  let filter_im = imag(v(vdet))
+  meas ac ac_zout_re find zout_re at=$point
+  meas ac ac_zout_im find zout_im at=$point
+  meas ac ac_gm_re find gm_re at=$point
+  meas ac ac_gm_im find gm_im at=$point
+  meas ac ac_filter_re find filter_re at=$point
+  meas ac ac_filter_im find filter_im at=$point
+end
 quit
 .endc
 

@@ -29,7 +29,7 @@ Xdetect t1 t2 ct isrc isnk rect vref v90 pd vdd 0 aac_detect
 Xlpf rect vdet 0 aac_lpf
 CW_VDET vdet 0 8f
 
-.save v(vdet) v(vref) v(xdetect.reps) v(t1) v(t2)
+.save v(vdet) v(vref) v(v90) v(xdetect.reps) v(t1) v(t2)
 
 * settle 100 ns, then average over 26 cycles
 .control
@@ -50,7 +50,9 @@ foreach level 0.5 0.6 0.7 0.8 0.9 1.0 1.1
   meas tran vref_v avg v(vref) from=100n to=200n
   let detect_drive_v = drive_pp / 2
   let detect_vref_v = vref_v
-  print detect_error_v detect_setting_v detect_drive_v detect_vref_v
+  meas tran v90_v avg v(v90) from=100n to=200n
+  let detect_v90_v = v90_v
+  print detect_error_v detect_setting_v detect_drive_v detect_vref_v detect_v90_v
 end
 quit
 .endc

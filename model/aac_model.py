@@ -196,3 +196,116 @@ def leeson_dbc(f_factor, temperature_k, p_sig, f0=F0_HZ, q=10, offset=OFFSET_HZ)
         raise ModelError("leeson: F below 1, or a non-positive temperature or power")
     return 10 * math.log10(2 * f_factor * BOLTZMANN * temperature_k / p_sig
                            * (f0 / (2 * q * offset)) ** 2)
+
+
+# Loop dynamics
+
+def envelope_pole(rp, c=TANK_C_F):
+    """Envelope pole (rad/s) of a tank fed a limited current, 1 / (2 R_p C)."""
+    if rp <= 0 or c <= 0:
+        raise ModelError("envelope pole: R_p and C must be positive")
+    return 1 / (2 * rp * c)
+
+
+def mirror_pole(omega, ratio):
+    """Mirror pole (rad/s) from the transconductance at omega over its low-frequency value.
+
+    A mirrored pair gives gm (1 + s / (2 w_m)) / (1 + s / w_m), so
+    w / w_m = (G - 1) / (j (1/2 - G)) for the measured ratio G.
+    """
+    ratio = complex(ratio)
+    if omega <= 0 or not math.isfinite(abs(ratio)) or abs(ratio - 0.5) == 0:
+        raise ModelError("mirror pole: bad frequency or transconductance ratio")
+    share = (ratio - 1) / (1j * (0.5 - ratio))
+    if share.real <= 0 or abs(share.imag) > share.real:
+        raise ModelError(f"mirror pole: ratio {ratio:.4g} is no mirror doublet")
+    return omega / share.real
+
+
+def compensation(omega, admittance, conductance, capacitance):
+    """Compensation capacitor C_C and zero time constant R_Z C_C from the output admittance.
+
+    Y = G + s C_L + s C_C / (1 + s R_Z C_C) with C_L + C_C = capacitance, so the rest
+    Y - G - j w C is w^2 C_C tau / (1 + j w tau).
+    """
+    if omega <= 0 or conductance < 0 or capacitance <= 0:
+        raise ModelError("compensation: bad frequency, conductance or capacitance")
+    rest = complex(admittance) - conductance - 1j * omega * capacitance
+    if not rest.real > 0 or not rest.imag < 0:
+        raise ModelError(f"compensation: admittance {admittance:.4g} shows no series RC")
+    tau = -rest.imag / (omega * rest.real)
+    c_comp = rest.real * (1 + (omega * tau) ** 2) / (omega ** 2 * tau)
+    if not 0 < c_comp < capacitance:
+        raise ModelError(f"compensation: C_C {c_comp:.4g} F outside 0 to {capacitance:.4g} F")
+    return c_comp, tau
+
+
+def amp_response(s, gm, r_out, c_load, c_comp, tau_zero, omega_mirror):
+    """Amplifier gain from INN to its output, magnitude sign left out.
+
+    A = gm (1 + s / (2 w_m)) / (1 + s / w_m) / (1 / r_out + s C_L + s C_C / (1 + s tau_z))
+    """
+    if min(gm, r_out, c_comp, tau_zero, omega_mirror) <= 0 or c_load < 0:
+        raise ModelError("amplifier: every parameter must be positive")
+    s = np.asarray(s, dtype=complex)
+    current = gm * (1 + s / (2 * omega_mirror)) / (1 + s / omega_mirror)
+    admittance = 1 / r_out + s * c_load + s * c_comp / (1 + s * tau_zero)
+    return current / admittance
+
+
+def ladder_terms(omega, response):
+    """b1 and b2 of a two-pole RC ladder 1 / (1 + b1 s + b2 s^2) from its normalised response."""
+    response = complex(response)
+    if omega <= 0 or response == 0:
+        raise ModelError("ladder: bad frequency or response")
+    inverse = 1 / response
+    b1 = inverse.imag / omega
+    b2 = (1 - inverse.real) / omega ** 2
+    if b1 <= 0 or b2 <= 0 or b1 ** 2 <= 4 * b2:
+        raise ModelError(f"ladder: response {response:.4g} is no two-pole RC ladder")
+    return b1, b2
+
+
+def ladder_poles(b1, b2):
+    """The ladder's two real poles (rad/s), lower first."""
+    if b1 <= 0 or b2 <= 0 or b1 ** 2 <= 4 * b2:
+        raise ModelError("ladder: b1 and b2 give no two real poles")
+    root = math.sqrt(b1 ** 2 - 4 * b2)
+    return (b1 - root) / (2 * b2), (b1 + root) / (2 * b2)
+
+
+def loop_response(s, amp, envelope_gain, omega_envelope, detector_slope, b1, b2):
+    """Loop gain T(s) broken at VDET: amplifier, envelope pole, detector slope, filter."""
+    if envelope_gain <= 0 or omega_envelope <= 0 or detector_slope <= 0:
+        raise ModelError("loop: envelope gain, envelope pole and detector slope must be positive")
+    s = np.asarray(s, dtype=complex)
+    return (amp * envelope_gain / (1 + s / omega_envelope) * detector_slope
+            / (1 + b1 * s + b2 * s ** 2))
+
+
+def crossover_margin(frequency, loop):
+    """Crossover frequency and phase margin (degrees) of T(s) falling through one.
+
+    T is the gain around the loop less the inversion that makes it negative feedback,
+    so the margin is 180 degrees plus its phase at the crossover.
+    """
+    frequency = increasing("loop frequencies", frequency)
+    loop = np.asarray(loop, dtype=complex)
+    if loop.shape != frequency.shape or not np.all(np.isfinite(loop)):
+        raise ModelError("loop: response missing or not finite")
+    magnitude = np.abs(loop)
+    if magnitude[0] <= 1:
+        raise ModelError("loop: gain below one at the lowest frequency")
+    phase = np.unwrap(np.angle(loop))
+    if abs(phase[0]) >= math.pi / 2:
+        raise ModelError("loop: not negative feedback at the lowest frequency")
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0:
+        raise ModelError("loop: gain never falls below one")
+    i = int(below[0])
+
+    # interpolate in log frequency and log magnitude
+    weight = math.log(magnitude[i - 1]) / (math.log(magnitude[i - 1]) - math.log(magnitude[i]))
+    crossing = math.exp(math.log(frequency[i - 1]) + weight * math.log(frequency[i] / frequency[i - 1]))
+    at_crossing = phase[i - 1] + weight * (phase[i] - phase[i - 1])
+    return crossing, 180 + math.degrees(at_crossing)

@@ -78,6 +78,15 @@ def set_params(text, values):
     return "\n".join(lines) + "\n"
 
 
+def set_list(text, name, values):
+    """Rewrite the values of the deck's one foreach NAME loop."""
+    pattern = re.compile(rf"^([ \t]*foreach[ \t]+{re.escape(name)}[ \t]+).*$", re.IGNORECASE | re.MULTILINE)
+    text, count = pattern.subn(lambda match: match.group(1) + " ".join(f"{value:g}" for value in values), text)
+    if count != 1 or not values:
+        raise ModelError(f"deck has {count} foreach loops over {name}, or no values")
+    return text
+
+
 def compose(deck, params, env, cells=""):
     """Run deck: title, corner header, cells, tank, then the bench without its own models."""
     lines = (BENCHES / deck).read_text().splitlines()
@@ -186,10 +195,10 @@ def core_results(log, folder):
     }
 
 
-def detect_results(log):
+def detect_results(log, count=DETECT_POINTS):
     _, groups = split(figures(log), "detect_amp")
-    if len(groups) != DETECT_POINTS:
-        raise ModelError(f"detector: {len(groups)} amplitudes, expected {DETECT_POINTS}")
+    if len(groups) != count:
+        raise ModelError(f"detector: {len(groups)} amplitudes, expected {count}")
     rows = [need(group, ["detect_drive_v", "detect_error_v", "detect_setting_v", "detect_vref_v"],
                  "detector") for group in groups]
     drive, error, setting, vref = (list(column) for column in zip(*rows))

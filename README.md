@@ -147,6 +147,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus
 | mismatch | 1.2 us | 56 s |
 | pd | 1.5 us, gate netlist of the logic | 56 s |
 | model | block benches and one 1.5 us whole-circuit run | about 4 minutes |
+| model_loop | core, detector and amplifier block runs at Q = 10 and 20 | about 55 s |
 | flow | place and route of ready_qual | about 50 s |
 | precharge | 1 ms of power-down, then the release | 11 s |
 
@@ -161,6 +162,16 @@ The model bench (`signoff sim signoff/aac_osc.toml model`) runs model/bench.py. 
 These come from `signoff sim signoff/aac_osc.toml model --corner CORNER -j 1` (model against the whole circuit with schematic blocks and the extracted aac_detect). The phase noise misses the -112 dBc/Hz stretch goal, because the noise factor is 14 to 22 against the budget of 7. The gate resistors and the pair's channel noise at the zero-swing operating point set most of it, and a switching pair is quieter than this small-signal figure, so it is pessimistic.
 
 The start-up envelope does not agree. At tt the transistors take 73 ns from 5% to 90% of the swing and the model 234 ns, and the model's growth rate is 132 per us against 83 per us measured between 5% and 30%. The envelope stays below 5% for 130 ns after the core switch closes, and in that time the amplifier slews the tail gate well above its regulation level, so the transistors skip the loop settling from the park swing that the model adds. The model's small-signal G_m also overstates the growth once the pair compresses.
+
+The model_loop bench (`signoff sim signoff/aac_osc.toml model_loop`) runs model/loop.py, which gives the model's loop figures without the whole-circuit run. At tank Q of 10 and 20 it simulates the core's swing against the tail gate (benches/model_loop_core.spice), the detector at 0.7, 0.8 and 0.9 V (model_detect.spice) and the amplifier and filter in AC (model_amp.spice). From the AC points it takes the amplifier's gm, output resistance, compensation capacitor and zero (XRZ with XCC) from the output impedance, the mirror pole from the transconductance at 1 MHz, and the filter's two poles from the response of aac_lpf at 20 MHz. The loop gain is the amplifier, the envelope gain dS/dV_TAIL with the envelope pole 1/(2 pi 2 R_p C), the detector slope and the filter. Its crossover at Q = 10 and its phase margin at Q = 20 are the rows model_loop_crossover (0.6 to 2.0 MHz) and model_loop_phase_margin (at least 60 degrees). A run takes about 52 s of CPU at each corner.
+
+| Corner | Crossover, Q = 10 (MHz) | Phase margin, Q = 20 (degrees) | Crossover, Q = 20 (MHz) | Amplifier zero (MHz) | Mirror pole (MHz) | Filter's lower pole (MHz) |
+|---|---|---|---|---|---|---|
+| tt | 1.054 | 75.2 | 1.359 | 6.81 | 5.22 | 15.2 |
+| slow_cold | 1.408 | 73.1 | 1.891 | 5.54 | 6.31 | 13.5 |
+| fast_hot | 0.830 | 78.1 | 0.944 | 8.66 | 4.56 | 17.7 |
+
+These are model figures from `signoff sim signoff/aac_osc.toml model_loop --corner CORNER -j 1` on the schematic blocks and the extracted aac_detect. The transistor loop bench (`signoff sim signoff/aac_osc.toml loop --corner tt`) gives 1.10 MHz at Q = 10 and 77.9 degrees at Q = 20 at tt, and CI gives 69.2 degrees at slow_cold, so the model's margin lies within 4 degrees of the transistors'. Its envelope pole is the rough part. The kick on the transistors settles with 15.3 ns at Q = 10 and 20.6 ns at Q = 20, against 12.2 and 24.3 ns for 2 R_p C. Note that the pair's current lags more than one mirror doublet above a few MHz, so the mirror pole is fitted at 1 MHz, near the crossovers. With the planted compensation fault the model's crossover at Q = 10 is 3.45 MHz at tt, 4.46 MHz at slow_cold and 2.71 MHz at fast_hot, and its phase margin at Q = 20 is 28.7, 15.9 and 42.5 degrees.
 
 Block benches that no row uses are amp_range and cmp_hyst (aac_amp and aac_cmp over their input range), detect_dc (core and detector at zero swing) and pd_pulse (power-down asserted while oscillating, then released). Run them with `signoff sim`.
 
@@ -183,7 +194,7 @@ Each fault is a patch in tests/faults/ that `signoff run` applies to a copy, and
 |---|---|---|
 | layout_replica_source | a replica follower's sources on RECT in layout/aac_detect.tcl | lvs of aac_detect |
 | circuit_tail_boost | the tail-gate boost units of aac_bias 10 times too long | precharge_vtail |
-| circuit_model_compensation | the compensation capacitor of aac_amp 4.3 um long in place of 43 um, which moves the model's crossover from 1.06 to 4.13 MHz at tt (`signoff sim signoff/aac_osc.toml model --corner tt` on the patched copy) | loop_phase_margin (24.4 degrees at tt) |
+| circuit_model_compensation | the compensation capacitor of aac_amp 4.3 um long in place of 43 um, which moves the model's crossover at Q = 10 from 1.05 to 3.45 MHz at tt (`signoff sim signoff/aac_osc.toml model_loop --corner tt` on the patched copy) | model_loop_crossover (3.45 MHz at tt, 4.46 MHz at slow_cold) |
 | logic_count_short | the qualifier's count compared with 30 in place of 31 | logic_bench |
 
 ## Files
@@ -195,7 +206,7 @@ Each fault is a patch in tests/faults/ that `signoff run` applies to a copy, and
 | benches/ | ngspice testbenches, the reference tank and ISET source (tank.spice), and the Icarus testbench of the ready qualifier (logic/) |
 | measure/ | envelope, swing, ready-time, step and loop-gain measurements run after the benches |
 | flow/ | the OpenROAD flow's configuration for ready_qual and its script |
-| model/ | the Python model of swing, start-up envelope and phase noise, its command bench and the Q and ISET sweeps |
+| model/ | the Python model of swing, start-up envelope, phase noise and loop gain, its command benches and the Q and ISET sweeps |
 | tests/ | tests of the measurement code and of the logic, and the planted faults (tests/faults/) |
 | layout/ | the Magic script that draws aac_detect |
 | signoff/ | the configurations, the locked limits and the pending list |
