@@ -11,7 +11,7 @@ Xiset iset bg 0 iset_source
 
 * bias block running, for the park level
 VPD pd 0 0
-Xbias iset pd pdb hold run 0 comp park park iamp icmp isrc isnk vdd 0 aac_bias
+Xbias iset pd pdb hold dhold open run 0 comp vdd vdd park park iamp icmp isrc isnk vdd 0 aac_bias
 VIAMP vdd iamp 0
 VICMP vdd icmp 0
 * The precharge latch has two DC solutions, so .ic holds its running state
