@@ -36,9 +36,10 @@ layout:
 	grep "magic_drc_errors\|layout written" build/layout/magic.log
 	test -f build/layout/aac_detect.gds
 
-# Simulate the start-up at tt
+# Simulate the specification's start-up case at tt and summarise it
 run: logic layout
-	signoff sim $(CONFIG) startup --corner tt
+	signoff sim $(CONFIG) startup --corner tt --at tank_q=10 --at host=0 --at package=0 -j 1 --out build/run
+	python3 -m measure.summary build/run/spec/values.csv
 
 # Run the project's own tests, then the whole sign-off of every configuration
 test: logic layout

@@ -1,6 +1,6 @@
 Ready comparator hysteresis bench
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include ../netlist/aac_cmp.spice
 

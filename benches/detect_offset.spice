@@ -1,6 +1,6 @@
 * aac_detect zero-swing offset and setting level
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../netlist/aac_detect.spice
 .include ../netlist/aac_lpf.spice
 .param vdd=1.8

@@ -1,6 +1,6 @@
 * aac_osc amplitude loop gain
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include macro.spice
 .param vdd=1.8 tank_q=10
 .param vtail_level=0.8 vref_level=0.7 v90_level=0.68
@@ -88,8 +88,9 @@ CCOMP_LOAD comp_load 0 2f
 set wr_singlescale
 set wr_vecnames
 
-* settle and kick
-tran 20p 1.3u
+* settle and kick, with trapezoidal steps of at most 60 ps as in the start-up
+option method=trap
+tran 20p 1.3u 0 60p
 let diff = v(t1) - v(t2)
 let vdet = v(vdet)
 let vtail = v(vtail)

@@ -1,6 +1,6 @@
 * aac_osc settled swing, one mismatch sample
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include macro.spice
 .param vdd=1.8 tank_q=10
 
@@ -20,7 +20,10 @@ CREADY ready 0 5f
 
 * swing over the last 50 cycles
 .save v(t1) v(t2) v(ready) v(pd)
-.tran 20p 1.5u
+* Trapezoidal steps of at most 60 ps keep the tank's phase error near that of
+* gear at 30 ps, with half as many points.
+.options method=trap
+.tran 20p 1.5u 0 60p
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,6 +1,6 @@
 * aac_osc model, error amplifier at the loop's operating point
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include macro.spice
 .param vdd=1.8 tank_q=10
 .param vref_level=0.7 vtail_level=0.8

@@ -1,6 +1,6 @@
 * aac_osc model, core with the tank
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include macro.spice
 .param vdd=1.8 tank_q=10
 

@@ -1,6 +1,6 @@
 * aac_osc model, detector and filter on a known sine
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include macro.spice
 .param vdd=1.8 tank_q=10
 .param amp=0.8 vcm_at_amp=1.2 vcm_slope=0

@@ -1,6 +1,6 @@
 * aac_osc model, whole circuit on transistors, settled swing and start-up envelope
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include macro.spice
 .param vdd=1.8 tank_q=10
 
@@ -19,7 +19,10 @@ Xdut t1 t2 ct iset pd clk ready vdd 0 aac_osc
 CREADY ready 0 5f
 
 .save v(t1) v(t2) v(xdut.xanalog.pdb)
-.tran 20p 1.5u
+* Trapezoidal steps of at most 60 ps keep the tank's phase error near that of
+* gear at 30 ps, with half as many points.
+.options method=trap
+.tran 20p 1.5u 0 60p
 .control
 set num_threads=1
 set wr_singlescale

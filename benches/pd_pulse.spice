@@ -1,6 +1,6 @@
 * aac_osc power-down asserted while oscillating, then released again
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include macro.spice
 .param vdd=1.8 tank_q=10
 
@@ -22,7 +22,10 @@ Xdut t1 t2 ct iset pd clk ready vdd 0 aac_osc
 CREADY ready 0 5f
 
 .save v(t1) v(t2) v(ready) v(pd) v(xdut.comp)
-.tran 20p 2.8u
+* Trapezoidal steps of at most 60 ps keep the tank's phase error near that of
+* gear at 30 ps, with half as many points.
+.options method=trap
+.tran 20p 2.8u 0 60p
 .meas tran release2 when v(pd)='vdd/2' fall=1 td=1.4u
 .meas tran ready2 when v(ready)='vdd/2' rise=1 td=1.5u
 .meas tran ready2_us param='(ready2-release2)*1e6'

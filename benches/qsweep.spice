@@ -1,6 +1,6 @@
 * aac_osc swing over tank Q, three analog cores side by side
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include macro.spice
 .param vdd=1.8 tank_q=10
 
@@ -30,7 +30,10 @@ CCOMP10 comp10 0 2f
 CCOMP20 comp20 0 2f
 
 .save v(a1) v(a2) v(b1) v(b2) v(c1) v(c2)
-.tran 20p 1.4u
+* Trapezoidal steps of at most 60 ps keep the tank's phase error near that of
+* gear at 30 ps, with half as many points.
+.options method=trap
+.tran 20p 1.4u 0 60p
 
 .control
 set wr_singlescale

@@ -1,6 +1,6 @@
 * aac_osc start-up from power-down release
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include macro.spice
 .param vdd=1.8 tank_q=10 host=0
 
@@ -32,7 +32,10 @@ CREADY ready 0 5f
 
 .save v(t1) v(t2) v(ready) v(pd) v(xdut.comp) i(VDD) v(xtank.k1) v(xtank.k2)
 .save v(xdut.xanalog.vdet) v(xdut.xanalog.vref) v(xdut.xanalog.v90)
-.tran 20p {tstop}
+* Trapezoidal steps of at most 60 ps keep the tank's phase error near that of
+* gear at 30 ps, with half as many points.
+.options method=trap
+.tran 20p {tstop} 0 60p
 .meas tran supply_a avg i(VDD) from={tstop - 0.5u} to={tstop}
 .meas tran power_mw param='-supply_a*vdd*1000'
 
@@ -40,25 +43,27 @@ CREADY ready 0 5f
 set wr_singlescale
 set wr_vecnames
 run
+
+* log the CPU time and step counts
+rusage time accept rejected traniter
+
 let diff = v(t1) - v(t2)
 let ready = v(ready)
 let pd = v(pd)
 let comp = v(xdut.comp)
-wrdata startup.dat diff ready pd comp
+let tank = v(xtank.k1) - v(xtank.k2)
+wrdata startup.dat diff ready pd comp tank
 
-* measure the tank's own swing and the 2f ripple over the last 50 cycles
+* measure the 2f ripple over the last 50 cycles
 let t_end = time[length(time) - 1]
 let t_from = t_end - 0.192u
-let tank = v(xtank.k1) - v(xtank.k2)
-meas tran tank_pp pp tank from=$&t_from to=$&t_end
 meas tran vdet_pp pp v(xdut.xanalog.vdet) from=$&t_from to=$&t_end
 meas tran vref_pp pp v(xdut.xanalog.vref) from=$&t_from to=$&t_end
 meas tran v90_pp pp v(xdut.xanalog.v90) from=$&t_from to=$&t_end
-let tank_swing_v = tank_pp / 2
 let vdet_ripple_mv = vdet_pp * 1000
 let vref_ripple_mv = vref_pp * 1000
 let v90_ripple_mv = v90_pp * 1000
-print tank_swing_v vdet_ripple_mv vref_ripple_mv v90_ripple_mv
+print vdet_ripple_mv vref_ripple_mv v90_ripple_mv
 quit
 .endc
 

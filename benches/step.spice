@@ -1,6 +1,6 @@
 * aac_osc envelope after 10% steps of ISET
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include macro.spice
 .param vdd=1.8 tank_q=10
 
@@ -22,7 +22,10 @@ Xdut t1 t2 ct iset pd clk ready vdd 0 aac_osc
 CREADY ready 0 5f
 
 .save v(t1) v(t2) i(v.xiset.vsense)
-.tran 20p 3u
+* Trapezoidal steps of at most 60 ps keep the tank's phase error near that of
+* gear at 30 ps, with half as many points.
+.options method=trap
+.tran 20p 3u 0 60p
 
 .control
 set wr_singlescale

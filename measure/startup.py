@@ -49,10 +49,15 @@ def measure(table, vdd):
     time, diff = table["time"], table["diff"]
     figures = {"swing_v": swing(time, diff), "freq_mhz": frequency(time, diff) / 1e6}
 
-    # take the largest differential excursion after the last release
+    figures["tank_swing_v"] = swing(time, table["tank"])
+
+    # take the largest differential excursion after the last release, between samples too
     release = last_release(table, vdd)
-    after = time >= release if release is not None else np.full(len(time), True)
-    figures["peak_diff_v"] = float(np.max(np.abs(diff[after])))
+    start = release if release is not None else time[0]
+    peak_time, peak_height = envelope(time, diff)
+    sampled = np.abs(diff[time >= start])
+    refined = peak_height[peak_time >= start]
+    figures["peak_diff_v"] = float(max(sampled.max(), refined.max(initial=0.0)))
     ready, reason = ready_time(table, vdd, release)
     if ready is None:
         return figures, reason
@@ -73,7 +78,7 @@ def measure(table, vdd):
 
 def main():
     vdd = supply()
-    table = read_table(data_dir() / "startup.dat", ["diff", "ready", "pd", "comp"])
+    table = read_table(data_dir() / "startup.dat", ["diff", "ready", "pd", "comp", "tank"])
     figures, reason = measure(table, vdd)
     for name, value in figures.items():
         report(name, value)

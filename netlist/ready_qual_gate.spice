@@ -1,6 +1,6 @@
 * Ready qualifier gate-level view
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .subckt ready_qual CLK PD COMP READY VDD VSS
 

@@ -134,8 +134,9 @@ def startup_case(folder, pd_falls=True, ready_rises=True, pd_back_at=None, comp_
     comp = np.where(time > 0.85e-6, VDD, 0.0)
     for start in comp_pulses:
         comp[(time > start) & (time < start + 20e-9)] = VDD
+    # the tank itself swings 1% less than the pins
     write_table(folder / "startup.dat",
-                {"time": time, "diff": diff, "ready": ready, "pd": pd, "comp": comp})
+                {"time": time, "diff": diff, "ready": ready, "pd": pd, "comp": comp, "tank": 0.99 * diff})
     return release, amplitude, time
 
 
@@ -150,6 +151,7 @@ def test_startup_figures(tmp_path):
     ready = 1.3e-6 + 5e-9
     at_ready = 0.8 * (1 - np.exp(-(ready - release) / 0.3e-6))
     assert values["swing_v"] == pytest.approx(settled, rel=1e-3)
+    assert values["tank_swing_v"] == pytest.approx(0.99 * settled, rel=1e-3)
     assert values["freq_mhz"] == pytest.approx(260.0, rel=1e-4)
     assert values["ready_us"] == pytest.approx((ready - release - 0.5e-9) * 1e6, abs=1e-4)
     assert values["ready_swing_err_pct"] == pytest.approx(
@@ -182,7 +184,7 @@ def test_startup_pd_rising_is_not_a_release(tmp_path):
     result = run_module("startup", tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert set(values) == {"swing_v", "freq_mhz", "peak_diff_v"}
+    assert set(values) == {"swing_v", "tank_swing_v", "freq_mhz", "peak_diff_v"}
     assert "PD never falls" in result.stdout
 
 
@@ -190,7 +192,7 @@ def test_startup_without_ready(tmp_path):
     startup_case(tmp_path, ready_rises=False)
     result = run_module("startup", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert set(figures(result.stdout)) == {"swing_v", "freq_mhz", "peak_diff_v"}
+    assert set(figures(result.stdout)) == {"swing_v", "tank_swing_v", "freq_mhz", "peak_diff_v"}
     assert "READY never rises" in result.stdout
 
 
@@ -215,7 +217,7 @@ def test_startup_counts_from_last_release(tmp_path, falls):
     # COMP high in the first run, then 0.6 us after the last release, once the envelope is up
     comp = np.where(((time > first + 0.02e-6) & (time < rise)) | (time > last + 0.6e-6), VDD, 0.0)
     write_table(tmp_path / "startup.dat",
-                {"time": time, "diff": diff, "ready": ready, "pd": pd, "comp": comp})
+                {"time": time, "diff": diff, "ready": ready, "pd": pd, "comp": comp, "tank": diff})
 
     print(f"checking release at {last * 1e6:.1f} us after a first one at {first * 1e6:.1f} us")
     result = run_module("startup", tmp_path)
@@ -240,7 +242,7 @@ def test_startup_peak_excursion(tmp_path, sign):
     pd = np.full_like(time, VDD)
     pd[time > 0.05e-6] = 0.0
     write_table(tmp_path / "startup.dat", {"time": time, "diff": diff, "ready": np.zeros_like(time), "pd": pd,
-                                           "comp": np.zeros_like(time)})
+                                           "comp": np.zeros_like(time), "tank": diff})
     result = run_module("startup", tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
@@ -381,6 +383,22 @@ def test_qsweep(tmp_path, swings, deviation):
 def test_qsweep_deviation_order():
     assert qsweep.deviation({6: 0.70, 10: 0.80, 20: 0.84}) == pytest.approx(12.5)
     assert qsweep.deviation({6: 0.84, 10: 0.80, 20: 0.70}) == pytest.approx(12.5)
+
+
+def test_startup_peak_between_samples(tmp_path):
+    # 64 steps of 60 ps a cycle, with every crest halfway between two samples
+    step = 60e-12
+    time = np.arange(0, 1.2e-6, step)
+    diff = 0.8 * np.sin(2 * np.pi * (time / step - 16.5) / 64 + np.pi / 2)
+    pd = np.where(time > 0.05e-6, 0.0, VDD)
+    write_table(tmp_path / "startup.dat", {"time": time, "diff": diff, "ready": np.zeros_like(time), "pd": pd,
+                                           "comp": np.zeros_like(time), "tank": 0.5 * diff})
+    result = run_module("startup", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert np.abs(diff).max() < 0.8 * (1 - 1e-3)
+    assert values["peak_diff_v"] == pytest.approx(0.8, rel=5e-5)
+    assert values["tank_swing_v"] == pytest.approx(0.4, rel=5e-5)
 
 
 # bad inputs

@@ -78,7 +78,7 @@ The datasheet, doc/datasheet.md, is the user guide, and doc/datasheet_table.md l
 | VTAIL against PARK at the end of the precharge | at most 40 mV (own row) | 26 mV | tt | precharge | schematic | CI, 40112b4 |
 | Active power, Q = 10 | at most 3.6 mW | 1.22 mW | tt | startup | schematic, extracted aac_detect | CI, 40112b4 |
 
-CI, 40112b4 is `signoff run` of both configurations in `.ci/run` on a clean clone of that commit. The power-down row simulates the routed gate netlist of the logic (build/ready_qual.cdl, written by `make flow`) with the kit's cell SPICE and CLK running at 50 MHz. The logic adds about 8 nA at fast_hot to the 0.292 uA of the d_cosim view, which draws nothing. What is not met stands in signoff/pending: the stretch phase-noise figure, the CPU time of a startup run against the 120 s aimed for, and the detector's offset at one crossing outside the sign-off corners (doc/crossings.md).
+CI, 40112b4 is `signoff run` of both configurations in `.ci/run` on a clean clone of that commit. The power-down row simulates the routed gate netlist of the logic (build/ready_qual.cdl, written by `make flow`) with the kit's cell SPICE and CLK running at 50 MHz. The logic adds about 8 nA at fast_hot to the 0.292 uA of the d_cosim view, which draws nothing. What is not met stands in signoff/pending: the stretch phase-noise figure and the detector's offset at one crossing outside the sign-off corners (doc/crossings.md).
 
 ![Start-up at tt](doc/startup_tt.png)
 
@@ -131,7 +131,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus
 
 | Command | What it does |
 |---|---|
-| `make run` | draws aac_detect, then simulates the start-up at tt and prints swing, frequency, ready time and power |
+| `make run` | draws aac_detect, then simulates the specification's start-up case alone (tt, Q = 10, bare tank, ISET flowing) into build/run and prints swing, frequency, READY time and power |
 | `make layout` | draws aac_detect into build/layout/ |
 | `make test` | runs the project's own tests, then `signoff run` whole on each configuration in signoff/ |
 | `signoff sim signoff/aac_osc.toml BENCH --corner tt,slow_cold,fast_hot` | runs one bench at the named corners |
@@ -149,6 +149,10 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus
 | model | block benches and one 1.5 us whole-circuit run | about 4 minutes |
 | flow | place and route of ready_qual | about 50 s |
 | precharge | 1 ms of power-down, then the release | 11 s |
+
+The whole-circuit transients (startup, step, qsweep, mismatch, pd_pulse, loop and the model's model_osc.spice) integrate with the trapezoidal rule and steps of at most 60 ps, which each deck sets over the configuration's gear. Against gear at 20 ps this lowers the frequency by 0.04% (0.11 MHz at tt) and moves the swing by less than 0.02%, at about a third of the Newton iterations. A start-up run of the specification's case then takes 129000 iterations and 36 s of CPU on one thread, and the longest, with the PD pulse, 164000 iterations and 48 s (ngspice's rusage, which each startup log prints). swing_v, tank_swing_v and peak_diff_v come from parabolas through the samples around each half-cycle peak, so they do not depend on where the steps fall.
+
+Each deck reads the kit from `$PDK_ROOT`, which ngspice expands in `.lib` and `.include` paths, so a deck runs in plain ngspice from the benches folder (`cd benches && ngspice -b detect_dc.spice`) wherever PDK_ROOT is exported. `signoff` replaces these lines with its own models.
 
 The model bench (`signoff sim signoff/aac_osc.toml model`) runs model/bench.py. It simulates benches/model_core.spice, model_detect.spice and model_amp.spice at the corner that signoff sets, computes the regulated swing, the start-up envelope and a Leeson estimate of the phase noise with model/aac_model.py, and runs benches/model_osc.spice, the whole circuit on transistors, to compare. It takes about 4 minutes at tt on one core. The phase noise is an estimate from .noise at the operating point, because ngspice's devices make no noise in a transient.
 

@@ -111,4 +111,3 @@ The rectifier and its replica are drawn in common centroid, with the load and se
 - The model's start-up envelope is not fitted and runs slower than the transistors'.
 - The figures are from schematics with estimated wire loads, except for aac_detect, which is extracted. The other analog blocks are not drawn.
 - At ss with low resistors and capacitors (1.62 V, -40 C), a crossing outside the three sign-off corners, the schematic detector's zero-swing offset is -3.18 mV, beyond the drawn detector's own limit of 3 mV (doc/crossings.md). The swing rows at slow_cold are met.
-- A startup run takes about 134 s of CPU on this project's machine, against the 120 s aimed for in CI.
