@@ -1,6 +1,6 @@
 * aac_osc start-up from power-down release
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include macro.spice
 .param vdd=1.8 tank_q=10 host=0
 
@@ -35,7 +35,11 @@ CREADY ready 0 5f
 .save v(ct) v(vdd) v(xdut.xanalog.xcore.g1) v(xdut.xanalog.xcore.g2) v(xdut.xanalog.xcore.tail)
 .save v(xdut.xanalog.vtail) v(xdut.xanalog.pdb) v(xdut.xanalog.rect)
 .save v(xdut.xanalog.xdetect.drect) v(xdut.xanalog.xdetect.drepl) v(xdut.xanalog.xdetect.reps)
-.tran 20p {tstop}
+
+* Trapezoidal steps of at most 60 ps keep the tank's phase error near that of
+* gear at 30 ps, with half as many points.
+.options method=trap
+.tran 20p {tstop} 0 60p
 .meas tran supply_a avg i(VDD) from={tstop - 0.5u} to={tstop}
 .meas tran power_mw param='-supply_a*vdd*1000'
 
@@ -43,11 +47,16 @@ CREADY ready 0 5f
 set wr_singlescale
 set wr_vecnames
 run
+
+* log the CPU time and step counts
+rusage time accept rejected traniter
+
 let diff = v(t1) - v(t2)
 let ready = v(ready)
 let pd = v(pd)
 let comp = v(xdut.comp)
-wrdata startup.dat diff ready pd comp
+let tank = v(xtank.k1) - v(xtank.k2)
+wrdata startup.dat diff ready pd comp tank
 
 * write the terminals of the core switch, tail, pair and followers
 let g1 = v(xdut.xanalog.xcore.g1)
@@ -61,19 +70,16 @@ let drepl = v(xdut.xanalog.xdetect.drepl)
 let reps = v(xdut.xanalog.xdetect.reps)
 wrdata stress.dat t1 t2 ct vdd g1 g2 tail vtail pdb rect drect drepl reps
 
-* measure the tank's own swing and the 2f ripple over the last 50 cycles
+* measure the 2f ripple over the last 50 cycles
 let t_end = time[length(time) - 1]
 let t_from = t_end - 0.192u
-let tank = v(xtank.k1) - v(xtank.k2)
-meas tran tank_pp pp tank from=$&t_from to=$&t_end
 meas tran vdet_pp pp v(xdut.xanalog.vdet) from=$&t_from to=$&t_end
 meas tran vref_pp pp v(xdut.xanalog.vref) from=$&t_from to=$&t_end
 meas tran v90_pp pp v(xdut.xanalog.v90) from=$&t_from to=$&t_end
-let tank_swing_v = tank_pp / 2
 let vdet_ripple_mv = vdet_pp * 1000
 let vref_ripple_mv = vref_pp * 1000
 let v90_ripple_mv = v90_pp * 1000
-print tank_swing_v vdet_ripple_mv vref_ripple_mv v90_ripple_mv
+print vdet_ripple_mv vref_ripple_mv v90_ripple_mv
 quit
 .endc
 
