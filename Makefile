@@ -65,6 +65,11 @@ mismatch-contributors:
 crossings:
 	python3 doc/crossings.py
 
+# Release after 1 ms of power-down with the ISET pin open, at fast_hot
+.PHONY: iset-open
+iset-open: logic layout
+	signoff sim $(CONFIG) iset_open --corner fast_hot --out build/iset-open -j 1
+
 # Model swing against tank Q and ISET at each corner, from one model bench run per corner
 .PHONY: model-sweeps
 model-sweeps: logic layout

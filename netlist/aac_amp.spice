@@ -16,8 +16,10 @@ XM3 MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 AD=1.16 AS=1.16 P
 XM4 OUT MIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  $ matched to XM3
 
 * compensation
-XCC ZERO VSS sky130_fd_pr__cap_mim_m3_1 W=43 L=43  $ 3.7 pF with the tail gate puts the loop crossover near 1.1 MHz at Q = 10 and tt
-XRZ OUT ZERO VSS sky130_fd_pr__res_high_po W=1.41 L=26  $ about 6.7 kohm, zero near 6.4 MHz returns the mirror pole's phase and holds 62 degrees at Q = 20 with ss devices and low passives
+XCC ZERO VSS sky130_fd_pr__cap_mim_m3_1 W=37 L=37  $ 2.7 pF, with the tail gate and its 1 pF hold puts the loop crossover near 1.1 MHz at Q = 10 and tt
+XRZ OUT ZERO VSS sky130_fd_pr__res_high_po W=1.41 L=35.6  $ about 9.2 kohm, keeps the zero near 6.4 MHz against the mirror pole
+* The precharge charges the compensation through this switch, so that VTAIL does not sag towards a lagging ZERO once the core starts.
+XMSZ OUT PD ZERO VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58  $ shorts the zero resistor until the precharge ends, minimum L for the on-resistance
 
 * power-down switches
 XMS1 IBIAS PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58  $ pulls the bias gate to VDD, minimum size

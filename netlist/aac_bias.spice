@@ -163,4 +163,12 @@ XSVP SV ISRC PSEN VDD sky130_fd_pr__pfet_01v8 L=1 W=6.4 nf=1 ad=1.86 as=1.86 pd=
 XSVN SV VTAIL NSEN VSS sky130_fd_pr__nfet_01v8 L=1 W=3.6 nf=1 ad=1.04 as=1.04 pd=8.4 ps=8.4 $ one tail diode unit
 XSVR SV PRE VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2 $ reads not ready outside the precharge
 
+* sense leakers
+* With the ISET pin open every sense device is off, so leakage alone would move the sense nodes towards a false
+* agreement. An off device of minimum length on each node leaks more than the long sense devices, towards
+* "not ready", and stays three orders below the sense currents, so the trip points do not move.
+XKSS SS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ gate tied off, tens of nA at fast_hot
+XKSK SK VDD VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ gate tied off
+XKSV SV VDD VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ gate tied off
+
 .ends aac_bias

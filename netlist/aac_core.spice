@@ -22,4 +22,8 @@ XCPDB PDB VSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ about 0.4 pF
 * tail sources
 XMT TAIL VTAIL VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=120 nf=8 ad=17.4 as=17.4 pd=127 ps=127 $ 1.3 mA at 0.9 V gate at slow_cold, 60 times the ISET replica
 
+* tail gate hold
+* The tail's Cgd kicks VTAIL up as the core switch closes, while the compensation sits behind its zero resistor.
+XCV VTAIL VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ about 1 pF, with the tail's own gate about halves the kick
+
 .ends aac_core
