@@ -19,32 +19,32 @@ Findings of the plan review
      - At slow_cold, Q = 10, an amplifier that must slew VTAIL up from VSS at 0.4 to 0.75 V/us gives READY at 2.0 to 2.9 us.
      - high
      - VTAIL is parked in power-down at the gate voltage of a tail replica carried by the ISET pin current, and a PDB switch sits in series with the tail, so the amplifier moves VTAIL by its overdrive only. The park level is set lower than planned, see case 1 of the second review.
-     - ready_time and ready_swing at every corner; the startup bench at slow_cold gives READY at 0.88 us (Q = 10) and 1.04 us (Q = 6).
+     - ready_time and ready_swing at every corner, and startup_q6 (startup bench; figures in doc/datasheet_table.md).
    * - 2
      - The detector levels after release and in regulation lie above the input range of a pfet_01v8 pair, and a stale VDET makes COMP falsely high after release.
      - high
      - pfet_01v8_lvt input pairs (aac_amp W = 5.2 um, L = 5 um, body at VDD; aac_cmp L = 1 um) and PMOS headers on the follower drains, so R_L discharges RECT, REPS and the filter in power-down.
-     - amp_range bench at tt, slow_cold and fast_hot (input 0.3 to 1.2 V, output steered the right way at every point, least gain 26 dB at 0.3 V and fast_hot); startup at every corner; the pd_pulse bench, where power-down is asserted while the tank oscillates and released again, at tt, slow_cold and fast_hot (READY low and COMP below 15 nV in power-down, READY again 0.79 to 0.87 us after the second release, swing back to its first value).
+     - amp_range bench at tt, slow_cold and fast_hot (input 0.3 to 1.2 V, output steered the right way at every point, least gain 26 dB at 0.3 V and fast_hot); startup at every corner; the pd_pulse bench, where power-down is asserted while the tank oscillates and released again, at tt, slow_cold and fast_hot (READY low in power-down, READY again after the second release, swing back to its first value).
    * - 3
      - A latch clock gate and a clock buffer on the running 50 MHz clock draw about 1 uA in power-down at fast_hot.
      - high
      - CLK is gated at the pin by one sky130_fd_sc_hd__and2b_1 with PD, and every flop is clocked from its output.
-     - pd_current at fast_hot (0.39 uA with the d_cosim view of the logic). The routed gate netlist is not built, so its leakage is not counted yet (listed in signoff/pending).
+     - pd_current and pd_current_with_iset at fast_hot on the routed gate netlist of the logic with CLK running (pd bench).
    * - 4
      - 4 mV of input-referred mismatch over a detector slope near 0.25 gives a sigma/mean of 2.0 to 2.5% against 2%.
      - medium
      - Amplifier pair of 26 um2 each, followers of 20 um2 each, setting-current mirrors of 90 to 160 um2.
-     - swing_mismatch, 30 seeded samples at tt (sigma over mean 1.84%).
+     - swing_mismatch, 30 seeded samples at tt (figure in doc/datasheet_table.md, 100 samples in doc/mismatch.md).
    * - 5
      - The board capacitance adds 0.15 pF outside the 3.1 pF and moves the tank to about 255 MHz.
      - medium
      - The floating tank capacitor in benches/tank.spice is 2.91 pF, so that it, the board and the macro's pins make 3.1 pF at tt.
-     - function_freq at every corner (259.8 MHz at tt).
+     - function_freq at every corner (figure in doc/datasheet_table.md).
    * - 6
      - At slow_cold, Q = 20, the loop gain doubles and an LPF sized for the Q = 10 crossover leaves 33 to 35 degrees of phase margin.
      - high
      - Crossover near 1.3 MHz at Q = 10 (gm over C_out of 4.3e6 1/s in aac_amp) and LPF poles near 40 MHz.
-     - loop_stability at every corner, overshoot at every corner, and the step bench at Q = 20, which gives 14.4% overshoot at slow_cold (the project's row overshoot_q20) and under 0.5% elsewhere.
+     - loop_stability and overshoot at every corner, the project's row overshoot_q20 on the step bench at Q = 20, and loop_phase_margin on the loop bench.
    * - 7
      - At slow_cold a VCM of 0.60 V less the follower VGS leaves REPS near 0 V, and at Q = 6 the ISNK sink leaves saturation.
      - medium
@@ -105,7 +105,7 @@ Findings after the first cut
      - A gate netlist written by yosys write_spice is miswired.
      - high
      - flow/run.py writes the routed netlist of ready_qual with OpenROAD's write_cdl against the kit's CDL masters, and the pd bench simulates it inside a wrapper with the kit's cell SPICE and CLK running.
-     - tests/test_gate_netlist.py checks every instance's node count and supply nets against its master (and fails on a dropped pin, VGND on a signal net and the write_spice pin order). pd_current and pd_current_with_iset at fast_hot on the gate netlist (pd bench), 0.300 uA with 8 nA in the logic.
+     - tests/test_gate_netlist.py checks every instance's node count and supply nets against its master (and fails on a dropped pin, VGND on a signal net and the write_spice pin order). pd_current and pd_current_with_iset at fast_hot on the gate netlist (pd bench).
    * - 11
      - After a long power-down the ISET node has discharged through its diode and the tail is off at release.
      - high
@@ -117,7 +117,7 @@ Findings after the first cut
      - benches/tank.spice gives the ISET source a PMOS host mirror on its own 1.8 V supply with 0.3 pF on the pin, which the bench can stop. The startup bench has three host cases: ISET left flowing, ISET stopped in power-down and restarted 100 ns after PD falls, and a 1 us PD pulse from regulation.
      - release_peak_q20 in the three host cases, and the project's rows ready_time_hosts and ready_swing_hosts (startup bench).
    * - 13
-     - The phase-margin budget does not give the overshoot that it claims, and the first cut had 14.4% overshoot at Q = 20 and slow_cold.
+     - The phase-margin budget does not give the overshoot that it claims, and the first cut overshot by more than 10% at Q = 20 and slow_cold.
      - medium
      - A resistor of about 6.7 kohm in series with the amplifier's compensation capacitor (3.7 pF) sets a zero near 6.4 MHz, and the crossover is 1.1 MHz at Q = 10 and tt.
      - The project's rows overshoot_q20 (at most 10%) at every corner (step bench) and loop_phase_margin (at least 60 degrees at Q = 20, at every corner, loop bench), and loop_crossover_q10 at tt.
@@ -161,3 +161,88 @@ The changes above (the reference filters, the pin block and release precharge, t
      - low
      - As found. The replica's gates are back on CT, and VREF and V90 are filtered instead (finding 9).
      - The swing rows at every corner, and the measured cost of the gate filter recorded in doc/failures.md.
+
+Findings of the third review
+----------------------------
+
+Every row of the specification was met when three reviewers who had no part in the design read the netlists, benches, layout and documents and ran benches on copies of the project. Findings 17 to 19 (phase noise and the pair's headroom) and 22 and 23 (the detector's redraw) are not covered here and stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - With no tank, T1 and T2 float above VDD while the tail holds CT low, so the detector reads a large swing and READY rises 0.84 us after release at tt. CT open does the same.
+     - high
+     - aac_tank filters T1, T2 and CT through equal 500 kohm, 50 fF sections and compares each end with the centre tap. A sense that conducts while the detector runs sets a latch, cleared only by PD, and TOK gates COMP in aac_bias. The check costs 1 Mohm across the tank, 0.39% of R_p at Q = 20.
+     - The project's row ready_without_tank (notank bench, no tank, CT open and T1 open, at every corner).
+   * - 16
+     - At fast_hot the follower headers open while the tank still sits at VDD, the followers' charge lifts T1, T2 and CT above VDD and the core switch closes with about 2.3 V across it.
+     - high
+     - The headers open from a latch (OPEN in aac_bias) that a sense on CT sets once CT has come down from VDD after PDB rises. CT is held at VDD through the precharge, because the precharge's edges kicked the floating tank above the supply. The core switch gate has 0.4 pF of its own against CT's ripple, and the follower headers are wider and 0.18 um long.
+     - The project's rows device_excess (largest voltage across two terminals of the core switch, tail, pair and followers, less the supply, at most 20 mV), pin_high and pin_low (at most 300 mV) at every corner, in the host cases, at Q = 6 and 20 and with the three packages (startup bench).
+   * - 20
+     - VTAIL jumps by 91 to 99 mV through the tail's Cgd as the core switch closes, after precharge_vtail has sampled it.
+     - medium
+     - precharge_vtail now takes VTAIL's largest error over the 50 ns after PDB rises. VTAIL has 1 pF of its own, the compensation is rescaled to 2.7 pF with 9.2 kohm to hold the crossover, and a switch across the zero resistor charges the compensation during the precharge, so VTAIL does not sag towards a lagging ZERO once the core starts.
+     - precharge_vtail at every corner (precharge bench); loop_phase_margin and loop_crossover_q10 (loop bench).
+   * - 21
+     - With the ISET pin open the precharge's sense nodes float, and SS drifted 0.415 V in 2.5 us at fast_hot.
+     - low
+     - An off device of minimum length on each sense node (SS, SK, SV) leaks towards "not ready", far below the sense currents.
+     - ``make iset-open``, a 1 ms power-down and release at fast_hot with the pin open, recorded in doc/iset_open.md (outside CI).
+   * - 24
+     - A clean clone took 30.5 minutes in ``.ci/run``, and ``make run`` started twelve start-up runs.
+     - medium
+     - The whole-circuit decks use the trapezoidal rule with steps of at most 60 ps, which keeps the swing within 0.02% and READY within the same clock cycle. ``make run`` runs the specification's case alone and prints a short table.
+     - ``.ci/run`` prints its own elapsed time; the README gives the CPU time of a start-up run.
+   * - 25
+     - circuit_model_compensation was caught on the transistor loop bench only, so CI never showed the model's figure move.
+     - medium
+     - A short command bench, model_loop, prints the model's crossover at Q = 10 and phase margin at Q = 20 from block runs, and the fault is aimed at the row model_loop_crossover.
+     - The fault entry of circuit_model_compensation (model_loop bench at every corner).
+   * - 26
+     - The documents quoted first-cut figures (READY time, mismatch, frequency, overshoot) and called the tail 120 times its replica.
+     - low
+     - Each figure is given once, in the datasheet table with the run that made it, and the documents point to the rows. The tail is 60 times the replica.
+     - doc/datasheet_table.md and the README.
+
+Review of the tank check and the header release
+-----------------------------------------------
+
+The tank-present check and the release order above were read before they were built by one reviewer who had no part in them, with the specification and the plan alone. The reviewer worked by hand from the kit's model files and single-device DC sweeps, and ran no transient of the oscillator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E
+     - A CT sense of pfet_01v8 at L = 0.5 um and 1 uA needs 1.14 V of VSG at slow_cold, more than CT ever falls, so the headers would never open and READY would never rise.
+     - high
+     - The sense is a pfet_01v8_lvt, W = 4 um, L = 0.35 um, at 1 uA, which trips with less VSG than the pair's.
+     - ready_time at every corner and the device_excess rows (startup bench).
+   * - F
+     - With the sense's sink off before the precharge ends, its drain floats, so the latch could set before PDB rises and open the headers on a tank still at VDD.
+     - high
+     - The sense node is held low until DONE, its sink runs only from DONE, and its supply is switched off until DONE. The last also removed a 1.5 uA path through the sense when CT sags in power-down.
+     - device_excess at every corner; pd_current at fast_hot.
+   * - G
+     - With T1 open, the amplitude loop cuts the tail until the average of T1 and T2 sits only about 0.2 V above CT, inside the threshold of a sense with its source on CT, and READY rises. The first build showed this at tt (READY high with T1 open).
+     - medium
+     - Each end is compared with the filtered centre tap, and a miss is latched while the tail still runs near its park current, before the loop can cut it.
+     - ready_without_tank with T1 open at every corner (notank bench).
+   * - H
+     - With no tank the check's sense sees up to 2.1 V of VGS, above the devices' rating, and the new devices are outside the device-voltage rows.
+     - low
+     - None. This is a fault case of the board, which the check exists to flag, and it is not a case of operation.
+     - Not covered.

@@ -61,7 +61,7 @@ XDBN2 DONEB DONE VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.15 as=0.1
 XHLP HOLD DONE VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XHLN HOLD DONE VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2
 XIP PDB HOLD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ drives the core switch gate in a few ns, L of 0.5 for the power-down leakage
-XIN PDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ inverter pull-down
+XIN PDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ weak and small, so the core switch opens over about 30 ns at power-down and the tank rings down before its common mode floats up
 
 * comparator output held until the detector runs and the tank is found
 * The comparator runs from PD falling, so its own start-up pulse falls inside the precharge and is masked here.
@@ -103,7 +103,7 @@ XOBN1 OPENB CS VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.15 as=0.15 
 XOBN2 OPENB OPEN VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2
 
 * follower header driver
-XDHP DHOLD OPEN VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XDHP DHOLD OPEN VDD VDD sky130_fd_pr__pfet_01v8 L=15 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2 $ weak, so the headers close over about 20 ns at power-down and their gate charge cannot lift the follower drains above VDD
 XDHN DHOLD OPEN VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2
 
 * all senses agree
@@ -167,7 +167,7 @@ XSVR SV PRE VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.15 as=0.15 pd
 * With the ISET pin open every sense device is off, so leakage alone would move the sense nodes towards a false
 * agreement. An off device of minimum length on each node leaks more than the long sense devices, towards
 * "not ready", and stays three orders below the sense currents, so the trip points do not move.
-XKSS SS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ gate tied off, tens of nA at fast_hot
+XKSS SS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ gate tied off, four times wider because the source unit on SS sits just below its threshold with the pin open
 XKSK SK VDD VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ gate tied off
 XKSV SV VDD VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ gate tied off
 

@@ -16,8 +16,8 @@ XMS CT PDB TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=60 nf=6 ad=8.7 as=8.7 pd=70
 
 * switch gate reservoir
 * The switch's gate capacitance couples CT's 2f ripple and the driver's own edges onto PDB, which then
-* left the rails by 30 to 75 mV. Three times the gate capacitance here divides those kicks down.
-XCPDB PDB VSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ about 0.4 pF
+* left the rails by 30 to 75 mV. Seven times the gate capacitance here divides those kicks down, and with the weak pull-down of the driver it sets how slowly the switch opens at power-down.
+XCPDB PDB VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ about 1 pF
 
 * tail sources
 XMT TAIL VTAIL VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=120 nf=8 ad=17.4 as=17.4 pd=127 ps=127 $ 1.3 mA at 0.9 V gate at slow_cold, 60 times the ISET replica

@@ -15,6 +15,8 @@ aac_osc is a SKY130 hard macro that sustains an off-chip, centre-tapped LC tank 
    VDET, V90  -> [aac_cmp with hysteresis] -> COMP -> [ready_qual, CLK, PD] -> READY
    ISET, PD -> [aac_bias: pin block, release precharge] -> PARK, amplifier and comparator bias,
                                                            setting-current lines, PDB, HOLD, COMP gate
+   CT -> [aac_bias: CT sense, OPEN latch] -> DHOLD (follower headers)
+   T1, T2, CT -> [aac_tank: tank-present check] -> TOK (COMP gate)
 ```
 
 ## How it works
@@ -25,7 +27,11 @@ The comparator raises COMP once VDET passes V90. The ready qualifier synchronise
 
 In power-down every branch fed from VDD is off, the ISET pin is blocked, the follower drains are opened so that RECT, REPS and VDET discharge, and VTAIL is parked at PARK, the gate voltage of a 1/60 replica of the tail. With the pin blocked, the ISET node slowly discharges through its own diode, and PARK and VTAIL follow it.
 
-When PD falls, aac_bias first runs a release precharge. Boost units, which are copies of the same mirrors, bring the setting-current lines ISRC and ISNK and VTAIL to their levels, and the precharge ends when three current comparisons agree (ISRC against the ISET node, ISNK against ISRC, VTAIL against ISRC). This takes 80 to 120 ns after a long power-down. Only then does the core switch close, the detector and amplifier start and COMP get through. The tail then conducts near half its Q = 10 current at once, the common-mode step starts the tank, and the amplifier moves VTAIL only by the remaining overdrive. The park level is low enough that a Q = 20 tank never passes the 1.98 V rating of the pair's gate oxide on the way up.
+When PD falls, aac_bias first runs a release precharge. Boost units, which are copies of the same mirrors, bring the setting-current lines ISRC and ISNK and VTAIL to their levels, and the precharge ends when three current comparisons agree (ISRC against the ISET node, ISNK against ISRC, VTAIL against ISRC). Through the precharge CT is held at VDD, so that its edges cannot kick the floating tank above the supply, and the compensation capacitor of aac_amp is charged with VTAIL through a switch across its zero resistor. Only then does the core switch close and the amplifier start. The tail then conducts near half its Q = 10 current at once, the common-mode step starts the tank, and the amplifier moves VTAIL only by the remaining overdrive. VTAIL has 1 pF of its own, which holds it against the tail's Cgd as the switch closes. The park level is low enough that a Q = 20 tank never passes the 1.98 V rating of the pair's gate oxide on the way up.
+
+The follower headers of aac_detect open only once a sense on CT has seen the tail pull the tank down from VDD, which sets the OPEN latch (cleared by PD). Opened earlier, the followers would turn on with the tank still at VDD and their charge would lift T1, T2 and CT above the supply. COMP passes to the qualifier only while OPEN is set and aac_tank reports a tank. aac_tank filters T1, T2 and CT through equal 500 kohm and 50 fF sections and compares each end with the centre tap. With the tank attached the inductor holds all three at one DC level. With no tank, CT open or one end open, the tail pulls CT down while an end stays near VDD, a sense conducts, and a latch cleared only by PD holds COMP low, so READY never rises. The check loads the tank with 1 Mohm, 0.39% of R_p at Q = 20.
+
+At power-down the core switch opens over about 30 ns and the follower headers close over about 20 ns, so that the tank rings down while the tail still holds its common mode, and no device sees more than the supply as the macro stops.
 
 ## Pins
 

@@ -135,3 +135,28 @@ vvp crashed without a message when an automatic function of the logic bench decl
 ## Conflict markers in the configuration
 
 Merging three branches that each added a bench to signoff/aac_osc.toml left git's conflict markers in that file in one merge commit, because only signoff/pending had been resolved by hand. pytest passed, since no test reads the configuration, and the next `signoff sim` stopped with SIGNOFF ERROR (Invalid statement). The file was mended in the next merge. `signoff validate signoff/aac_osc.toml` reads a configuration without running anything and shows such a slip at once.
+
+## Release stress and the missing tank
+
+- The first CT sense was planned as a pfet_01v8 of L = 0.5 um at 1 uA. A review by hand showed it needs more VSG than CT ever gives at slow_cold, so the follower headers would never have opened. It was built as a pfet_01v8_lvt of L = 0.35 um at a quarter of the current density.
+- The first tank check compared the average of T1 and T2 with CT itself. With T1 open the amplitude loop cut the tail until the average sat only 0.34 V above CT, and READY rose at tt (notank bench). Each end is now compared with an equally filtered CT, and the miss is latched while the tail still runs near its park current.
+- The tank check's pull-up on NT was first gated by PD with a PMOS, which is on while the macro runs, so it fought the sense and the filtered centre tap sat 1.36 V above CT. It is gated by OPEN now.
+- Holding CT at VDD through the whole power-down drove about 1.5 uA through the open core switch and the CT sense at fast_hot (pd_current 1.76 uA). The hold now runs only through the precharge, and the sense's supply is switched off until the precharge ends.
+- Widening the follower headers from 4 to 8 um at L = 0.15 um doubled their off current, and pd_current rose from 0.30 to 0.71 uA at fast_hot. At L = 0.18 um the two headers leak almost nothing, and pd_current fell to 11 nA, so the 0.30 uA of the earlier releases was nearly all header leakage.
+- A stronger PDB driver (W = 12 um) made the gate's kick below VSS worse, 74 mV at slow_cold, through its own overlap capacitance. A 0.4 pF capacitor on the switch gate with the original driver holds PDB within about 10 mV of the rails.
+- A 12 um wide header did not fit the drawn row and shorted PD to VSS in the extracted netlist.
+
+## VTAIL after the core switch closes
+
+Judged over the 50 ns after PDB rises, precharge_vtail gave about 70 mV at every corner with the earlier circuit: 27 mV left by the tail sense's trip point, the Cgd kick of up to 98 mV, and then a sag of 55 mV towards the compensation node ZERO, still behind its zero resistor. These attempts were made:
+
+1. 1 or 2 pF on VTAIL alone: 47 and 42 mV at tt, because ZERO still lagged.
+2. The 0.4 pF gate capacitor of the core switch and the CT hold: the kick fell to 9 to 33 mV, and the sag stayed at 51 to 56 mV.
+3. A switch across the zero resistor during the precharge: the sag went, and the kick rose to 54 to 57 mV at tt and fast_hot.
+4. 1 pF on VTAIL with the switch, and the compensation rescaled to 2.7 pF and 9.2 kohm: 27 mV at tt, 22 mV at slow_cold and 28 mV at fast_hot, with the precharge at 104 to 122 ns and 65 degrees of phase margin at Q = 20 and slow_cold (precharge and loop benches).
+
+Keepers of 0.6 to 0.8 uA on the sense nodes moved the tail sense's trip and slowed the precharge by 30 to 60 ns. Off devices of minimum length, which leak tens of nA, now stand in their place. nfet_01v8 at W = 0.42 um and L = 20 um fails the ss model's parameter check.
+
+## Start-up deck time
+
+With gear and a 35 ps step limit the longest start-up case still took about 95 s of CPU, and at 40 ps the tt case stopped with "Timestep too small" at a clock edge. The whole-circuit decks use the trapezoidal rule with steps of at most 60 ps.
