@@ -20,6 +20,8 @@ SOURCES = {
     "loop": "schematic",
     "precharge": "schematic",
     "model": "model, parameters from block benches (schematic, extracted aac_detect)",
+    "model_loop": "model, parameters from block benches (schematic, extracted aac_detect)",
+    "notank": "schematic, extracted aac_detect",
     "logic": "RTL in Icarus",
     "flow": "routed layout of the logic",
 }

@@ -184,8 +184,8 @@ Every row of the specification was met when three reviewers who had no part in t
    * - 16
      - At fast_hot the follower headers open while the tank still sits at VDD, the followers' charge lifts T1, T2 and CT above VDD and the core switch closes with about 2.3 V across it.
      - high
-     - The headers open from a latch (OPEN in aac_bias) that a sense on CT sets once CT has come down from VDD after PDB rises. CT is held at VDD through the precharge, because the precharge's edges kicked the floating tank above the supply. The core switch gate has 0.4 pF of its own against CT's ripple, and the follower headers are wider and 0.18 um long.
-     - The project's rows device_excess (largest voltage across two terminals of the core switch, tail, pair and followers, less the supply, at most 20 mV), pin_high and pin_low (at most 300 mV) at every corner, in the host cases, at Q = 6 and 20 and with the three packages (startup bench).
+     - The headers open from a latch (OPEN in aac_bias) that a sense on CT sets once CT has come down from VDD after PDB rises. CT is held at VDD through the precharge, because the precharge's edges kicked the floating tank above the supply. The core switch gate has 1 pF of its own against CT's ripple, and the follower headers are wider and 0.18 um long.
+     - The project's rows device_excess (largest voltage across two terminals of the core switch, tail, pair and followers, less the supply, at most 20 mV), pin_high and pin_low (at most 300 mV) at every corner, in the host cases, at Q = 6 and 20 and with the three packages (startup bench). At power-down from regulation the core switch opens over about 30 ns and the headers close over about 150 ns, so the tank rings down first (doc/failures.md).
    * - 20
      - VTAIL jumps by 91 to 99 mV through the tail's Cgd as the core switch closes, after precharge_vtail has sampled it.
      - medium

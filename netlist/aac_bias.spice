@@ -103,7 +103,8 @@ XOBN1 OPENB CS VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.15 as=0.15 
 XOBN2 OPENB OPEN VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2
 
 * follower header driver
-XDHP DHOLD OPEN VDD VDD sky130_fd_pr__pfet_01v8 L=15 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2 $ weak, so the headers close over about 20 ns at power-down and their gate charge cannot lift the follower drains above VDD
+XDHP DHOLD OPEN VDD VDD sky130_fd_pr__pfet_01v8 L=15 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2 $ weak, and with XCDH it closes the headers over about 150 ns at power-down, after the tank has rung down
+XCDH DHOLD VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ about 0.1 pF, slows the closing edge only, the opening edge has the full pull-down
 XDHN DHOLD OPEN VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2
 
 * all senses agree

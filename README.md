@@ -31,7 +31,7 @@ When PD falls, aac_bias first runs a release precharge. Boost units, which are c
 
 The follower headers of aac_detect open only once a sense on CT has seen the tail pull the tank down from VDD, which sets the OPEN latch (cleared by PD). Opened earlier, the followers would turn on with the tank still at VDD and their charge would lift T1, T2 and CT above the supply. COMP passes to the qualifier only while OPEN is set and aac_tank reports a tank. aac_tank filters T1, T2 and CT through equal 500 kohm and 50 fF sections and compares each end with the centre tap. With the tank attached the inductor holds all three at one DC level. With no tank, CT open or one end open, the tail pulls CT down while an end stays near VDD, a sense conducts, and a latch cleared only by PD holds COMP low, so READY never rises. The check loads the tank with 1 Mohm, 0.39% of R_p at Q = 20.
 
-At power-down the core switch opens over about 30 ns and the follower headers close over about 20 ns, so that the tank rings down while the tail still holds its common mode, and no device sees more than the supply as the macro stops.
+At power-down the core switch opens over about 30 ns and the follower headers close over about 150 ns, so that the tank rings down while the tail still holds its common mode, and no device sees more than the supply as the macro stops.
 
 ## Pins
 
@@ -183,7 +183,9 @@ The model_loop bench (`signoff sim signoff/aac_osc.toml model_loop`) runs model/
 
 These are model figures from `signoff sim signoff/aac_osc.toml model_loop --corner CORNER -j 1` on the schematic blocks and the extracted aac_detect. The transistor loop bench (`signoff sim signoff/aac_osc.toml loop --corner tt`) gives 1.10 MHz at Q = 10 and 77.9 degrees at Q = 20 at tt, and CI gives 69.2 degrees at slow_cold, so the model's margin lies within 4 degrees of the transistors'. Its envelope pole is the rough part. The kick on the transistors settles with 15.3 ns at Q = 10 and 20.6 ns at Q = 20, against 12.2 and 24.3 ns for 2 R_p C. Note that the pair's current lags more than one mirror doublet above a few MHz, so the mirror pole is fitted at 1 MHz, near the crossovers. With the planted compensation fault the model's crossover at Q = 10 is 3.45 MHz at tt, 4.46 MHz at slow_cold and 2.71 MHz at fast_hot, and its phase margin at Q = 20 is 28.7, 15.9 and 42.5 degrees.
 
-Block benches that no row uses are amp_range and cmp_hyst (aac_amp and aac_cmp over their input range), detect_dc (core and detector at zero swing) and pd_pulse (power-down asserted while oscillating, then released). Run them with `signoff sim`.
+Block benches that no row uses are amp_range and cmp_hyst (aac_amp and aac_cmp over their input range), detect_dc (core and detector at zero swing), pd_pulse (power-down asserted while oscillating, then released) and iset_open (`make iset-open`). Run them with `signoff sim`.
+
+The notank bench releases the macro with no tank (board capacitance alone), with the tank's centre tap open and with T1 open, for 2.1 us each, and prints ready_high, which the row ready_without_tank holds at 0 at every corner. The startup bench also writes the terminals of the core switch, the tail, the pair and the four followers (stress.dat), and measure/stress.py prints device_excess_mv, the largest voltage across two terminals of any of them over the whole run less the corner's supply, and pin_high_mv and pin_low_mv, how far T1, T2 and CT leave the rails.
 
 The logic bench, benches/logic/ready_qual_tb.sv, runs rtl/ready_qual.sv in Icarus with the kit's Verilog model of the clock gate. It keeps a reference model of the qualifier, which raises READY once COMP has been sampled high at the 32 gated clock edges before the last two, and compares READY with it after every clock edge and every PD edge. Directed checks and a power-up with PD high come first, then 50000 cycles of random COMP runs and dips and PD pulses from fixed seeds. It prints `failures` and `unknown_outputs`, and `sh benches/logic/run.sh` runs it on its own.
 
@@ -195,6 +197,7 @@ Records too long for CI are make targets, and their results are kept in doc/:
 | `make mismatch-contributors` | each matched group's share of the swing spread, doc/mismatch.md |
 | `make crossings` | each block's bench at the crossings of the specification's ranges, doc/crossings.md |
 | `make model-sweeps` | the model's swing against tank Q and ISET at each corner, doc/model_sweeps.md |
+| `make iset-open` | a release after 1 ms of power-down with the ISET pin open, at fast_hot, doc/iset_open.md |
 
 ## Planted faults
 
@@ -203,8 +206,8 @@ Each fault is a patch in tests/faults/ that `signoff run` applies to a copy, and
 | Patch | Slip | Caught by |
 |---|---|---|
 | layout_replica_source | a replica follower's sources on RECT in layout/aac_detect.tcl | lvs of aac_detect |
-| circuit_tail_boost | the tail-gate boost units of aac_bias 10 times too long | precharge_vtail |
-| circuit_model_compensation | the compensation capacitor of aac_amp 4.3 um long in place of 43 um, which moves the model's crossover at Q = 10 from 1.05 to 3.45 MHz at tt (`signoff sim signoff/aac_osc.toml model_loop --corner tt` on the patched copy) | model_loop_crossover (3.45 MHz at tt, 4.46 MHz at slow_cold) |
+| circuit_tail_boost | the tail-gate boost units of aac_bias 10 times too long | precharge_vtail (52.7 mV at tt on the patched copy, `signoff sim signoff/aac_osc.toml precharge --corner tt`) |
+| circuit_model_compensation | the compensation capacitor of aac_amp 3.7 um long in place of 37 um | model_loop_phase_margin, the model's phase margin at Q = 20 (57.1 degrees at fast_hot, 45.7 at tt and 34.5 at slow_cold on the patched copy, `signoff sim signoff/aac_osc.toml model_loop`) |
 | logic_count_short | the qualifier's count compared with 30 in place of 31 | logic_bench |
 
 ## Files

@@ -143,7 +143,7 @@ Merging three branches that each added a bench to signoff/aac_osc.toml left git'
 - The tank check's pull-up on NT was first gated by PD with a PMOS, which is on while the macro runs, so it fought the sense and the filtered centre tap sat 1.36 V above CT. It is gated by OPEN now.
 - Holding CT at VDD through the whole power-down drove about 1.5 uA through the open core switch and the CT sense at fast_hot (pd_current 1.76 uA). The hold now runs only through the precharge, and the sense's supply is switched off until the precharge ends.
 - Widening the follower headers from 4 to 8 um at L = 0.15 um doubled their off current, and pd_current rose from 0.30 to 0.71 uA at fast_hot. At L = 0.18 um the two headers leak almost nothing, and pd_current fell to 11 nA, so the 0.30 uA of the earlier releases was nearly all header leakage.
-- A stronger PDB driver (W = 12 um) made the gate's kick below VSS worse, 74 mV at slow_cold, through its own overlap capacitance. A 0.4 pF capacitor on the switch gate with the original driver holds PDB within about 10 mV of the rails.
+- A stronger PDB driver (W = 12 um) made the gate's kick below VSS at the end of the precharge worse, 74 mV at slow_cold. A 0.4 pF capacitor on the switch gate with the original driver holds PDB within about 10 mV of the rails.
 - A 12 um wide header did not fit the drawn row and shorted PD to VSS in the extracted netlist.
 
 ## VTAIL after the core switch closes
@@ -160,3 +160,17 @@ Keepers of 0.6 to 0.8 uA on the sense nodes moved the tail sense's trip and slow
 ## Start-up deck time
 
 With gear and a 35 ps step limit the longest start-up case still took about 95 s of CPU, and at 40 ps the tt case stopped with "Timestep too small" at a clock edge. The whole-circuit decks use the trapezoidal rule with steps of at most 60 ps.
+
+## Power-down from regulation
+
+The first full start-up run with the new rows missed device_excess in host case 2, where PD rises for 1 us from regulation. At fast_hot and Q = 20, T1 rose to 25 mV above VDD 6 ns after PD rose: the core switch opened in about a nanosecond, the pair's current charged the tank's common mode with nothing to sink it, and the swing, which decays over about 24 ns at Q = 20, rode up with it. A weak pull-down on the switch gate (nfet_01v8, W = 0.42 um, L = 4 um) and 1 pF on that gate now open the switch over about 30 ns, and the pins stay within 8 mV of VDD. A longer pull-down (L = 8 um) injected its own channel charge into PDB as it turned off, 19 mV below VSS at the next release.
+
+At slow_cold and Q = 10 the follower drains rose above VDD as the headers closed, and these were tried:
+
+1. Headers closed in about 1 ns by the original driver: 52 mV, from the headers' own gate charge.
+2. A driver of L = 15 um, closing the headers over about 20 ns: 25 mV, because the part-open header lets the gates' ripple lift the drains.
+3. A driver of L = 4 um, about 5 ns: 48 mV.
+
+4. The driver of L = 15 um with 0.1 pF on DHOLD, closing the headers over about 150 ns, after the tank has rung down: 16 mV, and at most 12 mV in host case 2 at the other corners and Q values.
+
+The fourth is kept.
