@@ -189,7 +189,7 @@ Every row of the specification was met when three reviewers who had no part in t
    * - 20
      - VTAIL jumps by 91 to 99 mV through the tail's Cgd as the core switch closes, after precharge_vtail has sampled it.
      - medium
-     - precharge_vtail now takes VTAIL's largest error over the 50 ns after PDB rises. VTAIL has 1 pF of its own, the compensation is rescaled to 2.7 pF with 9.2 kohm to hold the crossover, and a switch across the zero resistor charges the compensation during the precharge, so VTAIL does not sag towards a lagging ZERO once the core starts.
+     - precharge_vtail now takes VTAIL's largest error over the 50 ns after PDB rises. VTAIL has 1 pF of its own, the compensation is rescaled to 2.7 pF with 12.9 kohm to hold the crossover and the margin at ss with low passives, and a switch across the zero resistor charges the compensation during the precharge, so VTAIL does not sag towards a lagging ZERO once the core starts.
      - precharge_vtail at every corner (precharge bench); loop_phase_margin and loop_crossover_q10 (loop bench).
    * - 21
      - With the ISET pin open the precharge's sense nodes float, and SS drifted 0.415 V in 2.5 us at fast_hot.

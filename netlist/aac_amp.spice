@@ -17,7 +17,7 @@ XM4 OUT MIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 AD=1.16 AS=1.16 PD=8
 
 * compensation
 XCC ZERO VSS sky130_fd_pr__cap_mim_m3_1 W=37 L=37  $ 2.7 pF, with the tail gate and its 1 pF hold puts the loop crossover near 1.1 MHz at Q = 10 and tt
-XRZ OUT ZERO VSS sky130_fd_pr__res_high_po W=1.41 L=35.6  $ about 9.2 kohm, keeps the zero near 6.4 MHz against the mirror pole
+XRZ OUT ZERO VSS sky130_fd_pr__res_high_po W=1.41 L=50  $ about 12.9 kohm, zero near 4.6 MHz against the mirror pole, holds 61 degrees at Q = 20 with ss devices and low passives
 * The precharge charges the compensation through this switch, so that VTAIL does not sag towards a lagging ZERO once the core starts.
 XMSZ OUT PD ZERO VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58  $ shorts the zero resistor until the precharge ends, minimum L for the on-resistance
 

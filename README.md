@@ -52,45 +52,15 @@ The tank's floating capacitor must be chosen so that it, the board capacitance a
 
 ## Results
 
-The datasheet, doc/datasheet.md, is the user guide, and doc/datasheet_table.md lists every row with its limit, worst result, corner and source. The main figures below come from `signoff run signoff/aac_osc.toml` (the whole sign-off, as `make test` runs it) in CI on a clean clone of commit 40112b4, over tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low). aac_detect is the extracted layout in every whole-circuit run, and the other blocks are schematics with estimated wire loads and junction areas. The logic is the d_cosim view of rtl/ready_qual.sv, except in the pd bench, which simulates its routed gates. Every row is met and both configurations give SIGNOFF PASS. The stretch phase-noise figure is not met (-108.7 dBc/Hz against -112, model estimate).
+The datasheet, doc/datasheet.md, is the user guide. doc/datasheet_table.md lists every row of both configurations with its limit, worst result, corner and source, written by doc/datasheet_table.py from the figures of one whole sign-off. That sign-off is `.ci/run` on a clean clone of commit cd8471a with an empty HOME (CI, cd8471a below), which took 759 s on 8 cores and gave SIGNOFF PASS for aac_detect and SIGNOFF PASS for aac_osc. The whole-circuit benches simulate the extracted aac_detect and the schematics of the other blocks with estimated wire loads. The pd bench simulates the routed gate netlist of the logic (build/ready_qual.cdl, written by `make flow`) with CLK running, and the other whole-circuit benches its d_cosim view.
 
-| Figure | Limit | Result | Worst at | Bench | Source | Run |
-|---|---|---|---|---|---|---|
-| Swing, Q = 10 | 0.70 to 0.90 V | 0.798 to 0.850 V | fast_hot | startup | schematic, extracted aac_detect | CI, 40112b4 |
-| Swing at tt | 0.70 to 0.90 V | 0.821 V | tt | startup | schematic, extracted aac_detect | CI, 40112b4 |
-| Swing deviation over Q = 6 and 20, tt | at most 5% (stretch 3%) | 0.89% | tt | qsweep | schematic, extracted aac_detect | CI, 40112b4 |
-| Swing sigma over mean, 30 samples | at most 2% | 1.30% (1.12% on 100 samples) | tt | mismatch | schematic, extracted aac_detect | CI, 40112b4; 100 samples: `make mismatch-long` (doc/mismatch.md) |
-| READY after release | at most 2 us | 1.08 to 1.16 us | slow_cold | startup | schematic, extracted aac_detect | CI, 40112b4 |
-| READY, ISET restarted 100 ns after release, and after a 1 us PD pulse | at most 2 us (own row) | 0.97 to 1.32 us | slow_cold | startup | schematic, extracted aac_detect | CI, 40112b4 |
-| Swing error at READY | at most 5% | 0.08% (0.10% in the host cases) | fast_hot | startup | schematic, extracted aac_detect | CI, 40112b4 |
-| COMP rises before the swing, READY drops | 0 (own rows) | 0, 0 in every host case and sample | | startup, mismatch | schematic, extracted aac_detect | CI, 40112b4 |
-| Overshoot after a 10% ISET step | at most 20% | 0.35% | fast_hot | step | schematic, extracted aac_detect | CI, 40112b4 |
-| Overshoot after a 10% ISET step, Q = 20 | at most 10% (own row) | 0.48% | slow_cold | step | schematic, extracted aac_detect | CI, 40112b4 |
-| Envelope ripple after the steps, Q = 20 | at most 2% | 0.10% | fast_hot | step | schematic, extracted aac_detect | CI, 40112b4 |
-| Phase margin, Q = 20 | at least 60 degrees (own row) | 69.2 degrees | slow_cold | loop | schematic | CI, 40112b4 |
-| Crossover, Q = 10, tt | 1 to 1.5 MHz (own row) | 1.10 MHz | tt | loop | schematic | CI, 40112b4 |
-| Settled swing, Q = 6 | at least 0.70 V | 0.795 V | slow_cold | startup | schematic, extracted aac_detect | CI, 40112b4 |
-| Frequency | 250 to 270 MHz | 253.7 to 259.0 MHz | fast_hot | startup | schematic, extracted aac_detect | CI, 40112b4 |
-| Swing at the pins and across the tank, three packages | 0.70 to 0.90 V (own rows) | 0.800 to 0.853 V, 0.795 to 0.848 V | fast_hot | startup | schematic, extracted aac_detect | CI, 40112b4 |
-| Frequency, three packages | 250 to 270 MHz (own row) | 251.1 to 255.7 MHz | fast_hot | startup | schematic, extracted aac_detect | CI, 40112b4 |
-| 2f ripple on VDET, VREF, V90 | at most 5 mV pp (own rows) | 4.09, 1.81, 1.66 mV | fast_hot, tt | startup | schematic, extracted aac_detect | CI, 40112b4 |
-| Power-down current, VDD and ISET pin, clock running | at most 1 uA | 0.300 uA | fast_hot | pd | schematic, routed gates of the logic | CI, 40112b4 |
-| READY against the reference model, unknown outputs after reset | 0 | 0, 0 | | logic | RTL in Icarus | CI, 40112b4 |
-| Model swing against the transistors | at most 5% | 0.39 to 0.63% | tt | model | model against schematic, extracted aac_detect | CI, 40112b4 |
-| Phase noise at 100 kHz (stretch) | at most -112 dBc/Hz | -108.7 dBc/Hz, not met | tt | model | model, estimate from .noise | CI, 40112b4 |
-| Setup and hold slack, slow and fast, routing violations | at least 0 ns, 0 | 2.834 ns, 0.094 ns, 0 | | flow | routed layout of the logic, OpenROAD parasitics | CI, 40112b4 |
-| Peak swing after release, Q = 20, three host cases | at most 1.98 V (own row) | 1.07 to 1.29 V | fast_hot | startup | schematic, extracted aac_detect | CI, 40112b4 |
-| Release precharge after 1 ms of power-down | at most 300 ns (own row) | 98 to 118 ns | slow_cold | precharge | schematic | CI, 40112b4 |
-| VTAIL against PARK at the end of the precharge | at most 40 mV (own row) | 26 mV | tt | precharge | schematic | CI, 40112b4 |
-| Active power, Q = 10 | at most 3.6 mW | 1.22 mW | tt | startup | schematic, extracted aac_detect | CI, 40112b4 |
-
-CI, 40112b4 is `signoff run` of both configurations in `.ci/run` on a clean clone of that commit. The power-down row simulates the routed gate netlist of the logic (build/ready_qual.cdl, written by `make flow`) with the kit's cell SPICE and CLK running at 50 MHz. The logic adds about 8 nA at fast_hot to the 0.292 uA of the d_cosim view, which draws nothing. What is not met stands in signoff/pending: the stretch phase-noise figure and the detector's offset at one crossing outside the sign-off corners (doc/crossings.md).
+What is not met stands in signoff/pending, which `.ci/run` prints: the stretch phase-noise figure, and the detector's offset at one crossing outside the sign-off corners (doc/crossings.md).
 
 ![Start-up at tt](doc/startup_tt.png)
 
 ![Envelope after ISET steps](doc/step_envelope.png)
 
-Both plots were drawn by doc/plots.py (`make plots`, which needs matplotlib) from startup and step runs of the first-cut schematic, before the precharge, the drawn detector and the re-sized loop. They have not been redrawn since.
+Both plots were drawn by doc/plots.py (`make plots` after `make test`, which needs matplotlib) from the startup and step runs of CI, cd8471a.
 
 ## Layout of aac_detect
 
@@ -120,16 +90,7 @@ Every port is labelled on metal in the top cell, and so is REPS, which the offse
 
 The detector's own rows hold on the extracted block at every corner (`signoff run signoff/aac_detect.toml`). The bench sets T1, T2 and CT from a PMOS diode at the pair's current density, which gives the zero-swing common mode of the core at each corner, and takes ISRC and ISNK from the diodes of aac_bias fed from a reference across the kit resistor.
 
-| Figure | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| Zero-swing offset, RECT - REPS | -3 to 3 mV | -0.17 mV | -2.90 mV | 0.24 mV |
-| Setting level, VREF - REPS | 0.18 to 0.20 V | 0.191 V | 0.191 V | 0.191 V |
-| Area | | 3883 um2 | | |
-| Extracted wiring capacitance | | 231.7 fF | | |
-
-Note that the offset at slow_cold is within 0.1 mV of its limit (-2.70 mV on the schematic). At slow_cold REPS is 0.135 V, so the sink copy XMSNK works with far less drain voltage than its diode and takes less than the source copy gives, and the difference flows in the replica load.
-
-The drawn detector lowers the swing by about 1% against its schematic at tt (0.804 V against 0.812 V, `signoff sim signoff/aac_osc.toml startup --corner tt`, before the amplifier and comparator were re-sized), because its extracted capacitance at RECT holds RECT nearer the peaks and raises the detector's gain.
+Their worst results are in doc/datasheet_table.md. The offset at slow_cold (-2.86 mV, CI, cd8471a) is the closest to its limit. At slow_cold REPS sits near 0.13 V, so the sink copy XMSNK works with far less drain voltage than its diode and takes less than the source copy gives, and the difference flows in the replica load. The resistor units are 6.9 um long, which sets VREF - REPS at 0.186 V and centres the swing in its window over the corners. The follower headers are W = 8 um and L = 0.18 um, because at L = 0.15 um they leaked about 0.15 uA each at fast_hot.
 
 ## Using it
 
@@ -137,27 +98,27 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus
 
 | Command | What it does |
 |---|---|
-| `make run` | draws aac_detect, then simulates the specification's start-up case alone (tt, Q = 10, bare tank, ISET flowing) into build/run and prints swing, frequency, READY time and power |
+| `make run` | draws aac_detect, then simulates the specification's start-up case alone (tt, Q = 10, bare tank, ISET flowing) into build/run and prints swing, frequency, READY time and power, in about a minute on a fresh clone |
 | `make layout` | draws aac_detect into build/layout/ |
 | `make test` | runs the project's own tests, then `signoff run` whole on each configuration in signoff/ |
 | `signoff sim signoff/aac_osc.toml BENCH --corner tt,slow_cold,fast_hot` | runs one bench at the named corners |
 
-`make test` takes about 20 minutes on 8 cores. A whole sign-off of aac_osc runs 33 startup, 6 step, 30 mismatch, 4 loop, 3 precharge, 3 model, one qsweep, one pd, one logic and one flow run. The wall time of one run of each bench, with 8 runs sharing the 8 cores of this project's machine, is below.
+`make test` builds the logic, the drawn detector and the routed gate netlist first. To run the project's own tests alone, run `make logic layout flow` once, because tests/test_gate_netlist.py reads build/ready_qual.cdl, and then `python3 -m pytest -q tests`. `make test` took 759 s on 8 cores in CI, cd8471a. A whole sign-off of aac_osc runs 36 startup, 6 step, 30 mismatch, 9 notank, 4 loop, 3 precharge, 3 model, 3 model_loop, one qsweep, one pd, one logic and one flow run. The wall time of each run in that sign-off, with 8 runs sharing the 8 cores, is below.
 
 | Bench | Simulated | Wall time of one run |
 |---|---|---|
-| startup | 2.5 us (3.5 us with the PD pulse) | 134 s on average, 175 s at most |
-| step | 3 us | 138 s |
-| qsweep | 1.4 us, three analog cores | 238 s |
-| loop | 1.3 us and an AC sweep | 94 s |
-| mismatch | 1.2 us | 56 s |
-| pd | 1.5 us, gate netlist of the logic | 56 s |
-| model | block benches and one 1.5 us whole-circuit run | about 4 minutes |
-| model_loop | core, detector and amplifier block runs at Q = 10 and 20 | about 55 s |
-| flow | place and route of ready_qual | about 50 s |
-| precharge | 1 ms of power-down, then the release | 11 s |
+| startup | 2.5 us (3.5 us with the PD pulse) | 53 s on average, 68 s at most |
+| step | 3 us | 62 s |
+| qsweep | 1.4 us, three analog cores | 122 s |
+| mismatch | 1.5 us | 30 s |
+| notank | 2.1 us | 11 s |
+| loop | 1.3 us and an AC sweep | 30 s |
+| pd | 1.5 us, gate netlist of the logic | 76 s |
+| precharge | 1 ms of power-down, then the release | 40 s |
+| model | block benches and one 1.5 us whole-circuit run | 137 s |
+| model_loop | core, detector and amplifier block runs at Q = 10 and 20 | 61 s |
 
-The whole-circuit transients (startup, step, qsweep, mismatch, pd_pulse, loop and the model's model_osc.spice) integrate with the trapezoidal rule and steps of at most 60 ps, which each deck sets over the configuration's gear. Against gear at 20 ps this lowers the frequency by 0.04% (0.11 MHz at tt) and moves the swing by less than 0.02%, at about a third of the Newton iterations. A start-up run of the specification's case then takes 129000 iterations and 36 s of CPU on one thread, and the longest, with the PD pulse, 164000 iterations and 48 s (ngspice's rusage, which each startup log prints). swing_v, tank_swing_v and peak_diff_v come from parabolas through the samples around each half-cycle peak, so they do not depend on where the steps fall.
+The whole-circuit transients (startup, step, qsweep, mismatch, pd_pulse, loop and the model's model_osc.spice) integrate with the trapezoidal rule and steps of at most 60 ps, which each deck sets over the configuration's gear. Against gear at 20 ps this lowers the frequency by 0.04% (0.11 MHz at tt) and moves the swing by less than 0.02%, at about a third of the Newton iterations. Measured alone on one thread at cd8471a (ngspice's rusage, which each startup log prints), a start-up run of the specification's case takes 47 s of CPU, and the longest case, slow_cold with the PD pulse, 65 s. swing_v, tank_swing_v and peak_diff_v come from parabolas through the samples around each half-cycle peak, so they do not depend on where the steps fall.
 
 Each deck reads the kit from `$PDK_ROOT`, which ngspice expands in `.lib` and `.include` paths, so a deck runs in plain ngspice from the benches folder (`cd benches && ngspice -b detect_dc.spice`) wherever PDK_ROOT is exported. `signoff` replaces these lines with its own models.
 
@@ -165,23 +126,23 @@ The model bench (`signoff sim signoff/aac_osc.toml model`) runs model/bench.py. 
 
 | Corner | Model swing (V) | Transistor swing (V) | Error (%) | Loop gain (dB) | F | L(100 kHz) (dBc/Hz) |
 |---|---|---|---|---|---|---|
-| tt | 0.8156 | 0.8207 | 0.63 | 51.7 | 16.4 | -108.7 |
-| slow_cold | 0.7955 | 0.7989 | 0.43 | 53.2 | 22.3 | -108.2 |
-| fast_hot | 0.8473 | 0.8506 | 0.39 | 50.2 | 14.1 | -108.9 |
+| tt | 0.8007 | 0.8068 | 0.77 | 51.7 | 16.0 | -108.6 |
+| slow_cold | 0.7807 | 0.7855 | 0.61 | 53.1 | 21.8 | -108.2 |
+| fast_hot | 0.8324 | 0.8357 | 0.40 | 49.9 | 13.7 | -108.9 |
 
-These come from `signoff sim signoff/aac_osc.toml model --corner CORNER -j 1` (model against the whole circuit with schematic blocks and the extracted aac_detect). The phase noise misses the -112 dBc/Hz stretch goal, because the noise factor is 14 to 22 against the budget of 7. The gate resistors and the pair's channel noise at the zero-swing operating point set most of it, and a switching pair is quieter than this small-signal figure, so it is pessimistic.
+These come from the model bench of CI, cd8471a (model against the whole circuit with schematic blocks and the extracted aac_detect). The phase noise misses the -112 dBc/Hz stretch goal, because the noise factor is 14 to 22 against the budget of 7. The gate resistors and the pair's channel noise at the zero-swing operating point set most of it, and a switching pair is quieter than this small-signal figure, so it is pessimistic.
 
-The start-up envelope does not agree. At tt the transistors take 73 ns from 5% to 90% of the swing and the model 234 ns, and the model's growth rate is 132 per us against 83 per us measured between 5% and 30%. The envelope stays below 5% for 130 ns after the core switch closes, and in that time the amplifier slews the tail gate well above its regulation level, so the transistors skip the loop settling from the park swing that the model adds. The model's small-signal G_m also overstates the growth once the pair compresses.
+The start-up envelope does not agree. At tt the transistors reach 90% of the swing 60 ns after they start and the model 231 ns, and the model's growth rate is 132 per us against 91 per us measured between 5% and 30% (CI, cd8471a). The envelope stays small for tens of ns after the core switch closes, and in that time the amplifier slews the tail gate well above its regulation level, so the transistors skip the loop settling from the park swing that the model adds. The model's small-signal G_m also overstates the growth once the pair compresses.
 
 The model_loop bench (`signoff sim signoff/aac_osc.toml model_loop`) runs model/loop.py, which gives the model's loop figures without the whole-circuit run. At tank Q of 10 and 20 it simulates the core's swing against the tail gate (benches/model_loop_core.spice), the detector at 0.7, 0.8 and 0.9 V (model_detect.spice) and the amplifier and filter in AC (model_amp.spice). From the AC points it takes the amplifier's gm, output resistance, compensation capacitor and zero (XRZ with XCC) from the output impedance, the mirror pole from the transconductance at 1 MHz, and the filter's two poles from the response of aac_lpf at 20 MHz. The loop gain is the amplifier, the envelope gain dS/dV_TAIL with the envelope pole 1/(2 pi 2 R_p C), the detector slope and the filter. Its crossover at Q = 10 and its phase margin at Q = 20 are the rows model_loop_crossover (0.6 to 2.0 MHz) and model_loop_phase_margin (at least 60 degrees). A run takes about 52 s of CPU at each corner.
 
 | Corner | Crossover, Q = 10 (MHz) | Phase margin, Q = 20 (degrees) | Crossover, Q = 20 (MHz) | Amplifier zero (MHz) | Mirror pole (MHz) | Filter's lower pole (MHz) |
 |---|---|---|---|---|---|---|
-| tt | 1.054 | 75.2 | 1.359 | 6.81 | 5.22 | 15.2 |
-| slow_cold | 1.408 | 73.1 | 1.891 | 5.54 | 6.31 | 13.5 |
-| fast_hot | 0.830 | 78.1 | 0.944 | 8.66 | 4.56 | 17.7 |
+| tt | 1.048 | 72.9 | 1.352 | 6.79 | 5.15 | 15.5 |
+| slow_cold | 1.396 | 69.1 | 1.872 | 5.52 | 6.24 | 13.7 |
+| fast_hot | 0.827 | 76.8 | 0.941 | 8.63 | 4.52 | 17.9 |
 
-These are model figures from `signoff sim signoff/aac_osc.toml model_loop --corner CORNER -j 1` on the schematic blocks and the extracted aac_detect. The transistor loop bench (`signoff sim signoff/aac_osc.toml loop --corner tt`) gives 1.10 MHz at Q = 10 and 77.9 degrees at Q = 20 at tt, and CI gives 69.2 degrees at slow_cold, so the model's margin lies within 4 degrees of the transistors'. Its envelope pole is the rough part. The kick on the transistors settles with 15.3 ns at Q = 10 and 20.6 ns at Q = 20, against 12.2 and 24.3 ns for 2 R_p C. Note that the pair's current lags more than one mirror doublet above a few MHz, so the mirror pole is fitted at 1 MHz, near the crossovers. With the planted compensation fault the model's crossover at Q = 10 is 3.45 MHz at tt, 4.46 MHz at slow_cold and 2.71 MHz at fast_hot, and its phase margin at Q = 20 is 28.7, 15.9 and 42.5 degrees.
+These are model figures from the model_loop bench of CI, cd8471a, on the schematic blocks and the extracted aac_detect. The transistor loop bench of the same run gives 1.10 MHz at Q = 10 at tt and 74.5, 65.0 and 78.0 degrees at Q = 20 at tt, slow_cold and fast_hot, so the model's margin lies within 4 degrees of the transistors'. Its envelope pole is the rough part, because 2 R_p C leaves out the pair's own lag. The mirror pole is fitted at 1 MHz, near the crossovers. With the planted compensation fault the model's phase margin at Q = 20 falls to 45.7, 34.5 and 57.1 degrees at tt, slow_cold and fast_hot (the fault run of the same sign-off).
 
 Block benches that no row uses are amp_range and cmp_hyst (aac_amp and aac_cmp over their input range), detect_dc (core and detector at zero swing), pd_pulse (power-down asserted while oscillating, then released) and iset_open (`make iset-open`). Run them with `signoff sim`.
 
@@ -206,8 +167,8 @@ Each fault is a patch in tests/faults/ that `signoff run` applies to a copy, and
 | Patch | Slip | Caught by |
 |---|---|---|
 | layout_replica_source | a replica follower's sources on RECT in layout/aac_detect.tcl | lvs of aac_detect |
-| circuit_tail_boost | the tail-gate boost units of aac_bias 10 times too long | precharge_vtail (52.7 mV at tt on the patched copy, `signoff sim signoff/aac_osc.toml precharge --corner tt`) |
-| circuit_model_compensation | the compensation capacitor of aac_amp 3.7 um long in place of 37 um | model_loop_phase_margin, the model's phase margin at Q = 20 (57.1 degrees at fast_hot, 45.7 at tt and 34.5 at slow_cold on the patched copy, `signoff sim signoff/aac_osc.toml model_loop`) |
+| circuit_tail_boost | the tail-gate boost units of aac_bias 10 times too long | precharge_vtail (45.6 mV at fast_hot, 34.5 mV at tt and 10.9 mV at slow_cold in the fault run of CI, cd8471a, so only fast_hot catches it) |
+| circuit_model_compensation | the compensation capacitor of aac_amp 3.7 um long in place of 37 um | model_loop_phase_margin, the model's phase margin at Q = 20 (45.7 degrees at tt, 34.5 at slow_cold and 57.1 at fast_hot in the fault run of CI, cd8471a) |
 | logic_count_short | the qualifier's count compared with 30 in place of 31 | logic_bench |
 
 ## Files

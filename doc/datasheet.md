@@ -10,17 +10,17 @@ Every figure below holds over 1.62 to 1.98 V and -40 to 85 C with a tank Q of 10
 
 | Figure | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
-| Differential swing, peak | 0.70 | 0.82 | 0.90 | V | schematic, extracted aac_detect |
-| Swing change, Q = 6 and 20 against Q = 10 | | 0.9 | 5 | % | schematic, extracted aac_detect |
-| Swing sigma over mean, mismatch | | 1.3 | 2 | % | schematic, extracted aac_detect, 30 samples |
-| READY after release of PD | | 1.1 | 2.0 | us | schematic, extracted aac_detect |
-| Overshoot after a 10% ISET step | | 0.35 | 20 | % | schematic, extracted aac_detect |
-| Oscillation frequency, reference tank | 250 | 257.5 | 270 | MHz | schematic, extracted aac_detect |
-| Active power, tt | | 1.22 | 3.6 | mW | schematic, extracted aac_detect |
-| Power-down current, VDD and ISET, fast_hot | | 0.30 | 1 | uA | schematic, routed gates of the logic |
-| Phase noise at 100 kHz (stretch, not met) | | -108.7 | -112 | dBc/Hz | model, estimate from .noise |
+| Differential swing, peak | 0.70 | 0.807 | 0.90 | V | schematic, extracted aac_detect |
+| Swing change, Q = 6 and 20 against Q = 10 | | 0.8 | 5 | % | schematic, extracted aac_detect |
+| Swing sigma over mean, mismatch | | 1.4 | 2 | % | schematic, extracted aac_detect, 30 samples |
+| READY after release of PD | | 1.04 | 2.0 | us | schematic, extracted aac_detect |
+| Overshoot after a 10% ISET step | | 0.25 | 20 | % | schematic, extracted aac_detect |
+| Oscillation frequency, reference tank | 250 | 257.2 | 270 | MHz | schematic, extracted aac_detect |
+| Active power, tt | | 1.20 | 3.6 | mW | schematic, extracted aac_detect |
+| Power-down current, VDD and ISET, fast_hot | | 0.011 | 1 | uA | schematic, routed gates of the logic |
+| Phase noise at 100 kHz (stretch, not met) | | -108.6 | -112 | dBc/Hz | model, estimate from .noise |
 
-The typical values are from tt (1.8 V, 27 C). The limits are the specification's, and the results are from `signoff run signoff/aac_osc.toml` in CI on a clean clone.
+The typical values are from tt (1.8 V, 27 C), except the power-down current, which is stated at fast_hot. The limits are the specification's, and the results are from `signoff run signoff/aac_osc.toml` in `.ci/run` on a clean clone of commit cd8471a (CI, cd8471a), as are the other figures of this datasheet unless another run is named.
 
 ## Pins
 
@@ -51,45 +51,49 @@ The typical values are from tt (1.8 V, 27 C). The limits are the specification's
 
 ## Sizing the tank
 
-The tank's resonance is set by its inductance and the total capacitance across T1 and T2. Choose the floating capacitor so that it, the board capacitance and the macro's pin capacitance make 3.1 pF. With 0.3 pF of board capacitance from each tank node to VSS, which adds 0.15 pF across the tank, the floating capacitor is 2.91 pF. Pads on the chip side of the bond wires count by half a pad's capacitance, so with 1 pF pads it is 2.41 pF. The macro holds its 260 MHz mode with bond wires of 1 to 2 nH and pads of 0.5 to 1 pF on each of the three pins, because a resistor of about 715 ohm in each cross-coupled gate path leaves the pair no gain at the 2.5 to 6 GHz resonance of the bond wires and pads. With the three packages of the testbenches the frequency falls to 251.1 MHz at worst (fast_hot, 2 nH and 1 pF), and the swing across the tank itself stays within 0.795 to 0.848 V.
+The tank's resonance is set by its inductance and the total capacitance across T1 and T2. Choose the floating capacitor so that it, the board capacitance and the macro's pin capacitance make 3.1 pF. With 0.3 pF of board capacitance from each tank node to VSS, which adds 0.15 pF across the tank, the floating capacitor is 2.91 pF. Pads on the chip side of the bond wires count by half a pad's capacitance, so with 1 pF pads it is 2.41 pF. The macro holds its 260 MHz mode with bond wires of 1 to 2 nH and pads of 0.5 to 1 pF on each of the three pins, because a resistor of about 715 ohm in each cross-coupled gate path leaves the pair no gain at the 2.5 to 6 GHz resonance of the bond wires and pads. With the three packages of the testbenches the frequency falls to 251.1 MHz at worst (fast_hot, 2 nH and 1 pF), and the swing across the tank itself stays within 0.780 to 0.833 V.
 
-The parallel loss of the tank sets the tail current that the loop settles at. At Q = 10 (R_p of 1.96 kohm) the tail carries about 0.65 mA at tt. At Q = 6 the loop still reaches 0.79 V at slow_cold, and at Q = 20 the largest differential voltage after release is 1.29 V, below the 1.98 V rating of the pair's gate oxide.
+The parallel loss of the tank sets the tail current that the loop settles at. At Q = 10 (R_p of 1.96 kohm) the tail carries about 0.65 mA at tt. At Q = 6 the loop still reaches 0.78 V at slow_cold, and at Q = 20 the largest differential voltage after release is 1.53 V (fast_hot, after a 1 us PD pulse), below the 1.98 V rating of the pair's gate oxide. The swing stays between 0.78 and 0.84 V over every corner, Q from 6 to 20, host case and package, inside the middle third of the 0.70 to 0.90 V window.
 
 ## Deriving ISET
 
-The swing is set by the current into ISET times a string of res_high_po units inside the macro. The current flows down the string from its top to the replica's output, so the top sits I_SET R_SET (about 0.19 V at 10 uA) above the level that the rectifier would have at zero swing, and the loop raises the swing until the filtered rectifier output reaches it. To make the swing depend on resistor ratios only, derive ISET from a band-gap voltage across a res_high_po resistor of the same kind on the host chip, for example 1.2 V across 120 kohm, and copy it into the pin with a PMOS mirror. The testbenches do exactly this, with the host's mirror on its own 1.8 V supply and 0.3 pF of route on the pin. The swing moves by about 0.8% for each 1% of ISET (0.821 V to 0.887 V for a 10% step at tt, step bench, schematic with extracted aac_detect).
+The swing is set by the current into ISET times a string of res_high_po units inside the macro. The current flows down the string from its top to the replica's output, so the top sits I_SET R_SET (about 0.19 V at 10 uA) above the level that the rectifier would have at zero swing, and the loop raises the swing until the filtered rectifier output reaches it. To make the swing depend on resistor ratios only, derive ISET from a band-gap voltage across a res_high_po resistor of the same kind on the host chip, for example 1.2 V across 120 kohm, and copy it into the pin with a PMOS mirror. The testbenches do exactly this, with the host's mirror on its own 1.8 V supply and 0.3 pF of route on the pin. The swing moves by about 0.8% for each 1% of ISET (0.808 V to 0.872 V for a 10% step at tt, step bench).
 
 ![Envelope after ISET steps](step_envelope.png)
 
-The host may leave ISET flowing in power-down, or stop it and restart it after PD falls, because the macro blocks the pin while PD is high. READY came within 1.32 us of the last release in both cases, and after a 1 us PD pulse from regulation.
+The host may leave ISET flowing in power-down, or stop it and restart it after PD falls, because the macro blocks the pin while PD is high. READY came within 1.28 us of the last release in both cases, and after a 1 us PD pulse from regulation. With the pin left open the macro stays off and draws only leakage (doc/iset_open.md).
 
 ## Power-down and start-up
 
-Hold PD high while VDD ramps up, because the precharge latch inside the macro is cleared only by PD. In power-down every branch from VDD is off and the ISET pin is blocked, so the macro draws 0.30 uA at fast_hot with the ISET source flowing and CLK running, 8 nA of it in the logic's routed gates.
+Hold PD high while VDD ramps up, because the precharge latch inside the macro is cleared only by PD. In power-down every branch from VDD is off and the ISET pin is blocked, so the macro draws 0.011 uA at fast_hot with the ISET source flowing and CLK running, the logic's routed gates included.
 
-When PD falls, the macro first precharges its mirror lines and tail gate from the ISET current, which takes 98 to 118 ns after a long power-down, and only then closes the core's switch. The tail starts near half its Q = 10 current, the tank starts from the common-mode step, and the loop settles the swing within about 0.5 us. The comparator's flag COMP is held low during the precharge, so it never rises before the swing exists. The ready qualifier synchronises COMP in two flip-flops and raises READY once COMP has been high for 32 further cycles of CLK, so READY follows COMP by 34 cycles (0.68 us at 50 MHz). A low COMP for one synchronised cycle, or PD, clears READY. In regulation READY never fell in any corner, host case or mismatch sample.
+When PD falls, the macro first precharges its mirror lines and tail gate from the ISET current, which takes 106 to 129 ns after a long power-down, and holds CT at VDD meanwhile. Only then does it close the core's switch. The tail starts near half its Q = 10 current, the tank starts from the common-mode step, and the loop settles the swing within about 0.5 us. The follower headers of the detector open once the tail has pulled CT down from VDD, so no device of the macro sees more than the supply by over 16 mV at any corner, at release, in regulation or at power-down. The comparator's flag COMP is held low until the detector runs and while the tank check reports no tank, so it never rises before the swing exists. The ready qualifier synchronises COMP in two flip-flops and raises READY once COMP has been high for 32 further cycles of CLK, so READY follows COMP by 34 cycles (0.68 us at 50 MHz). A low COMP for one synchronised cycle, or PD, clears READY. In regulation READY never fell in any corner, host case or mismatch sample.
 
 | Event | Time at tt | Bench |
 |---|---|---|
-| PD falls to the end of the precharge, after 1 ms of power-down | 107 ns | precharge, schematic |
-| PD falls to COMP high | 0.46 us | startup, schematic with extracted aac_detect |
-| PD falls to READY high | 1.14 us | startup, schematic with extracted aac_detect |
+| PD falls to the end of the precharge, after 1 ms of power-down | 115 ns | precharge, schematic |
+| PD falls to COMP high | 0.36 us | startup, schematic with extracted aac_detect |
+| PD falls to READY high | 1.04 us | startup, schematic with extracted aac_detect |
+
+## A missing tank
+
+READY never rises without a working tank. aac_tank compares each tank end with the centre tap through equal filters. With the tank attached its inductor holds all three at one DC level. With no tank, the centre tap open or one end open, the tail pulls CT down at release while an end stays near VDD, and a latch cleared only by PD then holds COMP low. The notank bench shows READY low at every corner in the three cases. The check loads the tank with 1 Mohm across T1 and T2, 0.39% of R_p at Q = 20, and does not move the swing.
 
 ## Model
 
-model/aac_model.py predicts the regulated swing from block benches that the `model` bench runs at the same corner: the detector's transfer (aac_detect, extracted, with aac_lpf, driven by a 260 MHz sine about the core's common mode) inverted at the setting level, corrected by the loop's finite DC gain from aac_amp and aac_core with the tank. It agrees with the whole circuit on transistors within 0.4 to 0.7% (`signoff sim signoff/aac_osc.toml model --corner CORNER`, against the 5% limit).
+model/aac_model.py predicts the regulated swing from block benches that the `model` bench runs at the same corner: the detector's transfer (aac_detect, extracted, with aac_lpf, driven by a 260 MHz sine about the core's common mode) inverted at the setting level, corrected by the loop's finite DC gain from aac_amp and aac_core with the tank. It agrees with the whole circuit on transistors within 0.4 to 0.8% (against the 5% limit).
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Model swing | 0.816 V | 0.796 V | 0.847 V |
-| Transistor swing | 0.821 V | 0.799 V | 0.851 V |
-| Difference | 0.63% | 0.43% | 0.39% |
-| Detector slope | 0.275 | 0.278 | 0.273 |
-| Loop DC gain | 51.7 dB | 53.2 dB | 50.2 dB |
-| Noise factor F | 16.4 | 22.3 | 14.1 |
-| Phase noise at 100 kHz, estimate | -108.7 dBc/Hz | -108.2 dBc/Hz | -108.9 dBc/Hz |
+| Model swing | 0.801 V | 0.781 V | 0.832 V |
+| Transistor swing | 0.807 V | 0.785 V | 0.836 V |
+| Difference | 0.77% | 0.61% | 0.40% |
+| Detector slope | 0.275 | 0.277 | 0.272 |
+| Loop DC gain | 51.7 dB | 53.1 dB | 49.9 dB |
+| Noise factor F | 16.0 | 21.8 | 13.7 |
+| Phase noise at 100 kHz, estimate | -108.6 dBc/Hz | -108.2 dBc/Hz | -108.9 dBc/Hz |
 
-Swing against tank Q from 4 to 30 and against ISET from -20% to +20% at each corner is in doc/model_sweeps.md (`make model-sweeps`). The model's swing is flat within 0.3% over Q, while the transistors move by 0.9% between Q = 6 and 20. So the loop's finite gain is not what sets the transistors' change, and the sweeps leave out the change of the core's common mode and ripple with the tail current. An ISET error of 10% moves the swing by about 8.5%.
+Swing against tank Q from 4 to 30 and against ISET from -20% to +20% at each corner is in doc/model_sweeps.md (`make model-sweeps`, recorded before the release order, the tank check and the shorter resistor units of this revision, and not rerun since). There the model's swing is flat within 0.3% over Q, while the transistors move by 0.8% between Q = 6 and 20 in CI, cd8471a. So the loop's finite gain is not what sets the transistors' change, and the sweeps leave out the change of the core's common mode and ripple with the tail current. An ISET error of 10% moved the model's swing by about 8.5% in those sweeps.
 
 ![Swing against tank Q](swing_vs_q.png)
 
@@ -97,17 +101,17 @@ The phase noise is Leeson's equation with the noise factor F from .noise of the 
 
 ![Phase noise estimate](phase_noise.png)
 
-The model's start-up envelope does not match the transistors and is not fitted. From the pair's small-signal G_m at the park current it grows at 132 per us at tt against 83 per us on transistors, and it reaches 90% of the final swing 162 ns later than the transistors, which skip the loop's settling from the park swing because the amplifier slews VTAIL past its final level at first.
+The model's start-up envelope does not match the transistors and is not fitted. From the pair's small-signal G_m at the park current it grows at 132 per us at tt against 91 per us on transistors, and it reaches 90% of the final swing 171 ns later than the transistors, which skip the loop's settling from the park swing because the amplifier slews VTAIL past its final level at first.
 
 ## The aac_detect layout
 
 ![aac_detect layout](aac_detect_layout.png)
 
-The rectifier and its replica are drawn in common centroid, with the load and setting-string resistors in one interleaved array (README, Layout of aac_detect). The extracted block holds its zero-swing offset within -2.90 to 0.24 mV and its setting level at 0.191 V over the three corners (`signoff run signoff/aac_detect.toml`), in 3883 um2.
+The rectifier and its replica are drawn in common centroid, with the load and setting-string resistors in one interleaved array (README, Layout of aac_detect). The extracted block holds its zero-swing offset within -2.86 to 0.23 mV and its setting level at 0.186 V over the three corners (`signoff run signoff/aac_detect.toml` in CI, cd8471a), in 3883 um2.
 
 ## Limits of this data
 
 - Phase noise is an estimate from .noise, and it misses the stretch goal of -112 dBc/Hz.
 - The model's start-up envelope is not fitted and runs slower than the transistors'.
-- The figures are from schematics with estimated wire loads, except for aac_detect, which is extracted. The other analog blocks are not drawn.
-- At ss with low resistors and capacitors (1.62 V, -40 C), a crossing outside the three sign-off corners, the schematic detector's zero-swing offset is -3.18 mV, beyond the drawn detector's own limit of 3 mV (doc/crossings.md). The swing rows at slow_cold are met.
+- The figures are from schematics with estimated wire loads, except for aac_detect, which is extracted. The other analog blocks, aac_tank among them, are not drawn.
+- At ss with low resistors and capacitors (1.62 V, -40 C), a crossing outside the three sign-off corners, the schematic detector's zero-swing offset was -3.18 mV, beyond the drawn detector's own limit of 3 mV (doc/crossings.md, recorded before this revision's resistor and header changes). The swing rows at slow_cold are met.

@@ -174,3 +174,7 @@ At slow_cold and Q = 10 the follower drains rose above VDD as the headers closed
 4. The driver of L = 15 um with 0.1 pF on DHOLD, closing the headers over about 150 ns, after the tank has rung down: 16 mV, and at most 12 mV in host case 2 at the other corners and Q values.
 
 The fourth is kept.
+
+## Phase margin at the ss crossing with low passives
+
+With the compensation rescaled to 2.7 pF and 9.2 kohm, `make crossings` gave 59.4 degrees at Q = 20 at ss with low resistors and capacitors (1.62 V, -40 C), under the 60 degrees budgeted. The zero resistor is now about 12.9 kohm (L = 50 um), which puts the zero near 4.6 MHz and gives 62.1 degrees there (`python3 doc/crossings.py --benches loop`, schematic).

@@ -67,4 +67,4 @@ Three sizings were run through the mismatch bench (30 seeded samples at tt, sche
 | Also a tail of 8 uA and a 5.4 pF compensation capacitor | not judged | 64.7 degrees at slow_cold with Q = 20, but READY came after the end of the then 1.2 us deck in 25 of 30 samples, not taken |
 | Load 32 um2 at W/L of 0.5, zero resistor 6.7 kohm (`signoff sim signoff/aac_osc.toml mismatch --corner tt`) | 1.30% | taken, READY drops 0 in every sample |
 
-`make mismatch-long` runs the same bench on 100 seeded samples (`signoff sim signoff/aac_osc.toml mismatch --corner tt --samples 100 --out build/mismatch-long`, the sizing as built). It gives a swing sigma over mean of 1.12%, swings from 0.798 to 0.843 V, and no READY drop in any sample. An earlier run of the 1.2 us deck gave no figure, because READY rose after the deck's end in 15 of the 100 samples, which the measurement refuses. The deck now runs 1.5 us.
+`make mismatch-long` runs the same bench on 100 seeded samples (`signoff sim signoff/aac_osc.toml mismatch --corner tt --samples 100 --out build/mismatch-long`, the sizing of that time, before the compensation was rescaled to 2.7 pF and VTAIL given 1 pF of its own, and not rerun since). It gives a swing sigma over mean of 1.12%, swings from 0.798 to 0.843 V, and no READY drop in any sample. An earlier run of the 1.2 us deck gave no figure, because READY rose after the deck's end in 15 of the 100 samples, which the measurement refuses. The deck now runs 1.5 us.
