@@ -2,13 +2,12 @@
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include macro.spice
-.param vdd=1.8 tank_q=10
+.param vdd=1.8 tank_q=10 broken=0
 
 * broken tank cases
 * 0: no tank, board capacitance only
 * 1: tank attached at T1 and T2, its centre tap open
 * 2: tank attached at T2 and CT, T1 open
-.param broken=0
 
 VDD vdd 0 {vdd}
 VBG bg 0 1.2

@@ -21,10 +21,11 @@ CROSSINGS = {
     "ss_passives_low": ("ss", 1.62, -40, "low", "low"),
     "ff_passives_high": ("ff", 1.98, 85, "high", "high"),
 }
-BENCHES = ["detect_dc", "amp_range", "cmp_hyst", "precharge", "loop"]
+BENCHES = ["detect_dc", "amp_range", "cmp_hyst", "precharge", "loop", "notank"]
 
-# Deck parameters set apart from the bench's own, the stability at the highest-gain tank
-PARAMS = {"loop": {"tank_q": "20"}}
+# Deck parameters set apart from the bench's own, the stability at the highest-gain tank and
+# the tank check with one end open, which leaves the check the least margin
+PARAMS = {"loop": {"tank_q": "20"}, "notank": {"broken": "2"}}
 
 # Measurements that read a bench's data files after the run
 POST = {"loop": "measure.loop"}

@@ -52,7 +52,7 @@ The tank's floating capacitor must be chosen so that it, the board capacitance a
 
 ## Results
 
-The datasheet, doc/datasheet.md, is the user guide. doc/datasheet_table.md lists every row of both configurations with its limit, worst result, corner and source, written by doc/datasheet_table.py from the figures of one whole sign-off. That sign-off is `.ci/run` on a clean clone of commit cd8471a with an empty HOME (CI, cd8471a below), which took 759 s on 8 cores and gave SIGNOFF PASS for aac_detect and SIGNOFF PASS for aac_osc. The whole-circuit benches simulate the extracted aac_detect and the schematics of the other blocks with estimated wire loads. The pd bench simulates the routed gate netlist of the logic (build/ready_qual.cdl, written by `make flow`) with CLK running, and the other whole-circuit benches its d_cosim view.
+The datasheet, doc/datasheet.md, is the user guide. doc/datasheet_table.md lists every row of both configurations with its limit, worst result, corner and source, written by doc/datasheet_table.py from the figures of one whole sign-off. That sign-off is `.ci/run` on a clean clone of commit d570f57 with an empty HOME (CI, d570f57 below), which took 774 s on 8 cores and gave SIGNOFF PASS for aac_detect and SIGNOFF PASS for aac_osc. The whole-circuit benches simulate the extracted aac_detect and the schematics of the other blocks with estimated wire loads. The pd bench simulates the routed gate netlist of the logic (build/ready_qual.cdl, written by `make flow`) with CLK running, and the other whole-circuit benches its d_cosim view.
 
 What is not met stands in signoff/pending, which `.ci/run` prints: the stretch phase-noise figure, and the detector's offset at one crossing outside the sign-off corners (doc/crossings.md).
 
@@ -60,7 +60,7 @@ What is not met stands in signoff/pending, which `.ci/run` prints: the stretch p
 
 ![Envelope after ISET steps](doc/step_envelope.png)
 
-Both plots were drawn by doc/plots.py (`make plots` after `make test`, which needs matplotlib) from the startup and step runs of CI, cd8471a.
+Both plots were drawn by doc/plots.py (`make plots` after `make test`, which needs matplotlib) from the startup and step runs of CI, d570f57.
 
 ## Layout of aac_detect
 
@@ -90,7 +90,7 @@ Every port is labelled on metal in the top cell, and so is REPS, which the offse
 
 The detector's own rows hold on the extracted block at every corner (`signoff run signoff/aac_detect.toml`). The bench sets T1, T2 and CT from a PMOS diode at the pair's current density, which gives the zero-swing common mode of the core at each corner, and takes ISRC and ISNK from the diodes of aac_bias fed from a reference across the kit resistor.
 
-Their worst results are in doc/datasheet_table.md. The offset at slow_cold (-2.86 mV, CI, cd8471a) is the closest to its limit. At slow_cold REPS sits near 0.13 V, so the sink copy XMSNK works with far less drain voltage than its diode and takes less than the source copy gives, and the difference flows in the replica load. The resistor units are 6.9 um long, which sets VREF - REPS at 0.186 V and centres the swing in its window over the corners. The follower headers are W = 8 um and L = 0.18 um, because at L = 0.15 um they leaked about 0.15 uA each at fast_hot.
+Their worst results are in doc/datasheet_table.md. The offset at slow_cold (-2.86 mV, CI, d570f57) is the closest to its limit. At slow_cold REPS sits near 0.13 V, so the sink copy XMSNK works with far less drain voltage than its diode and takes less than the source copy gives, and the difference flows in the replica load. The resistor units are 6.9 um long, which sets VREF - REPS at 0.186 V and centres the swing in its window over the corners. The follower headers are W = 8 um and L = 0.18 um, because at L = 0.15 um they leaked about 0.15 uA each at fast_hot.
 
 ## Using it
 
@@ -103,22 +103,22 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus
 | `make test` | runs the project's own tests, then `signoff run` whole on each configuration in signoff/ |
 | `signoff sim signoff/aac_osc.toml BENCH --corner tt,slow_cold,fast_hot` | runs one bench at the named corners |
 
-`make test` builds the logic, the drawn detector and the routed gate netlist first. To run the project's own tests alone, run `make logic layout flow` once, because tests/test_gate_netlist.py reads build/ready_qual.cdl, and then `python3 -m pytest -q tests`. `make test` took 759 s on 8 cores in CI, cd8471a. A whole sign-off of aac_osc runs 36 startup, 6 step, 30 mismatch, 9 notank, 4 loop, 3 precharge, 3 model, 3 model_loop, one qsweep, one pd, one logic and one flow run. The wall time of each run in that sign-off, with 8 runs sharing the 8 cores, is below.
+`make test` builds the logic, the drawn detector and the routed gate netlist first. To run the project's own tests alone, run `make logic layout flow` once, because tests/test_gate_netlist.py reads build/ready_qual.cdl, and then `python3 -m pytest -q tests`. `make test` took 774 s on 8 cores in CI, d570f57. A whole sign-off of aac_osc runs 36 startup, 6 step, 30 mismatch, 9 notank, 4 loop, 3 precharge, 3 model, 3 model_loop, one qsweep, one pd, one logic and one flow run. The wall time of each run in that sign-off, with 8 runs sharing the 8 cores, is below.
 
 | Bench | Simulated | Wall time of one run |
 |---|---|---|
-| startup | 2.5 us (3.5 us with the PD pulse) | 53 s on average, 68 s at most |
-| step | 3 us | 62 s |
-| qsweep | 1.4 us, three analog cores | 122 s |
-| mismatch | 1.5 us | 30 s |
-| notank | 2.1 us | 11 s |
-| loop | 1.3 us and an AC sweep | 30 s |
-| pd | 1.5 us, gate netlist of the logic | 76 s |
+| startup | 2.5 us (3.5 us with the PD pulse) | 54 s on average, 69 s at most |
+| step | 3 us | 64 s on average, 75 s at most |
+| qsweep | 1.4 us, three analog cores | 155 s |
+| mismatch | 1.5 us | 32 s on average, 39 s at most |
+| notank | 2.1 us | 12 s |
+| loop | 1.3 us and an AC sweep | 27 s |
+| pd | 1.5 us, gate netlist of the logic | 85 s |
 | precharge | 1 ms of power-down, then the release | 40 s |
-| model | block benches and one 1.5 us whole-circuit run | 137 s |
-| model_loop | core, detector and amplifier block runs at Q = 10 and 20 | 61 s |
+| model | block benches and one 1.5 us whole-circuit run | 121 s |
+| model_loop | core, detector and amplifier block runs at Q = 10 and 20 | 59 s |
 
-The whole-circuit transients (startup, step, qsweep, mismatch, pd_pulse, loop and the model's model_osc.spice) integrate with the trapezoidal rule and steps of at most 60 ps, which each deck sets over the configuration's gear. Against gear at 20 ps this lowers the frequency by 0.04% (0.11 MHz at tt) and moves the swing by less than 0.02%, at about a third of the Newton iterations. Measured alone on one thread at cd8471a (ngspice's rusage, which each startup log prints), a start-up run of the specification's case takes 47 s of CPU, and the longest case, slow_cold with the PD pulse, 65 s. swing_v, tank_swing_v and peak_diff_v come from parabolas through the samples around each half-cycle peak, so they do not depend on where the steps fall.
+The whole-circuit transients (startup, step, qsweep, mismatch, pd_pulse, loop and the model's model_osc.spice) integrate with the trapezoidal rule and steps of at most 60 ps, which each deck sets over the configuration's gear. Against gear at 20 ps this lowers the frequency by 0.04% (0.11 MHz at tt) and moves the swing by less than 0.02%, at about a third of the Newton iterations. Measured alone on one thread at cd8471a, which differs from d570f57 only in the zero resistor of aac_amp (ngspice's rusage, which each startup log prints), a start-up run of the specification's case takes 47 s of CPU, and the longest case, slow_cold with the PD pulse, 65 s. swing_v, tank_swing_v and peak_diff_v come from parabolas through the samples around each half-cycle peak, so they do not depend on where the steps fall.
 
 Each deck reads the kit from `$PDK_ROOT`, which ngspice expands in `.lib` and `.include` paths, so a deck runs in plain ngspice from the benches folder (`cd benches && ngspice -b detect_dc.spice`) wherever PDK_ROOT is exported. `signoff` replaces these lines with its own models.
 
@@ -126,23 +126,23 @@ The model bench (`signoff sim signoff/aac_osc.toml model`) runs model/bench.py. 
 
 | Corner | Model swing (V) | Transistor swing (V) | Error (%) | Loop gain (dB) | F | L(100 kHz) (dBc/Hz) |
 |---|---|---|---|---|---|---|
-| tt | 0.8007 | 0.8068 | 0.77 | 51.7 | 16.0 | -108.6 |
+| tt | 0.8007 | 0.8069 | 0.77 | 51.7 | 16.0 | -108.6 |
 | slow_cold | 0.7807 | 0.7855 | 0.61 | 53.1 | 21.8 | -108.2 |
 | fast_hot | 0.8324 | 0.8357 | 0.40 | 49.9 | 13.7 | -108.9 |
 
-These come from the model bench of CI, cd8471a (model against the whole circuit with schematic blocks and the extracted aac_detect). The phase noise misses the -112 dBc/Hz stretch goal, because the noise factor is 14 to 22 against the budget of 7. The gate resistors and the pair's channel noise at the zero-swing operating point set most of it, and a switching pair is quieter than this small-signal figure, so it is pessimistic.
+These come from the model bench of CI, d570f57 (model against the whole circuit with schematic blocks and the extracted aac_detect). The phase noise misses the -112 dBc/Hz stretch goal, because the noise factor is 14 to 22 against the budget of 7. The gate resistors and the pair's channel noise at the zero-swing operating point set most of it, and a switching pair is quieter than this small-signal figure, so it is pessimistic.
 
-The start-up envelope does not agree. At tt the transistors reach 90% of the swing 60 ns after they start and the model 231 ns, and the model's growth rate is 132 per us against 91 per us measured between 5% and 30% (CI, cd8471a). The envelope stays small for tens of ns after the core switch closes, and in that time the amplifier slews the tail gate well above its regulation level, so the transistors skip the loop settling from the park swing that the model adds. The model's small-signal G_m also overstates the growth once the pair compresses.
+The start-up envelope does not agree. At tt the transistors reach 90% of the swing 60 ns after they start and the model 231 ns, and the model's growth rate is 132 per us against 90 per us measured between 5% and 30% (CI, d570f57). The envelope stays small for tens of ns after the core switch closes, and in that time the amplifier slews the tail gate well above its regulation level, so the transistors skip the loop settling from the park swing that the model adds. The model's small-signal G_m also overstates the growth once the pair compresses.
 
 The model_loop bench (`signoff sim signoff/aac_osc.toml model_loop`) runs model/loop.py, which gives the model's loop figures without the whole-circuit run. At tank Q of 10 and 20 it simulates the core's swing against the tail gate (benches/model_loop_core.spice), the detector at 0.7, 0.8 and 0.9 V (model_detect.spice) and the amplifier and filter in AC (model_amp.spice). From the AC points it takes the amplifier's gm, output resistance, compensation capacitor and zero (XRZ with XCC) from the output impedance, the mirror pole from the transconductance at 1 MHz, and the filter's two poles from the response of aac_lpf at 20 MHz. The loop gain is the amplifier, the envelope gain dS/dV_TAIL with the envelope pole 1/(2 pi 2 R_p C), the detector slope and the filter. Its crossover at Q = 10 and its phase margin at Q = 20 are the rows model_loop_crossover (0.6 to 2.0 MHz) and model_loop_phase_margin (at least 60 degrees). A run takes about 52 s of CPU at each corner.
 
 | Corner | Crossover, Q = 10 (MHz) | Phase margin, Q = 20 (degrees) | Crossover, Q = 20 (MHz) | Amplifier zero (MHz) | Mirror pole (MHz) | Filter's lower pole (MHz) |
 |---|---|---|---|---|---|---|
-| tt | 1.048 | 72.9 | 1.352 | 6.79 | 5.15 | 15.5 |
-| slow_cold | 1.396 | 69.1 | 1.872 | 5.52 | 6.24 | 13.7 |
-| fast_hot | 0.827 | 76.8 | 0.941 | 8.63 | 4.52 | 17.9 |
+| tt | 1.057 | 75.2 | 1.371 | 4.88 | 5.15 | 15.5 |
+| slow_cold | 1.428 | 72.1 | 1.945 | 3.97 | 6.24 | 13.7 |
+| fast_hot | 0.830 | 78.2 | 0.944 | 6.21 | 4.52 | 17.9 |
 
-These are model figures from the model_loop bench of CI, cd8471a, on the schematic blocks and the extracted aac_detect. The transistor loop bench of the same run gives 1.10 MHz at Q = 10 at tt and 74.5, 65.0 and 78.0 degrees at Q = 20 at tt, slow_cold and fast_hot, so the model's margin lies within 4 degrees of the transistors'. Its envelope pole is the rough part, because 2 R_p C leaves out the pair's own lag. The mirror pole is fitted at 1 MHz, near the crossovers. With the planted compensation fault the model's phase margin at Q = 20 falls to 45.7, 34.5 and 57.1 degrees at tt, slow_cold and fast_hot (the fault run of the same sign-off).
+These are model figures from the model_loop bench of CI, d570f57, on the schematic blocks and the extracted aac_detect. The transistor loop bench of the same run gives 1.11 MHz at Q = 10 at tt and 76.8, 68.1 and 79.4 degrees at Q = 20 at tt, slow_cold and fast_hot, so the model's margin lies within 4 degrees of the transistors'. Its envelope pole is the rough part, because 2 R_p C leaves out the pair's own lag. The mirror pole is fitted at 1 MHz, near the crossovers. With the planted compensation fault the model's phase margin at Q = 20 falls to 45.9, 34.7 and 57.2 degrees at tt, slow_cold and fast_hot (the fault run of the same sign-off).
 
 Block benches that no row uses are amp_range and cmp_hyst (aac_amp and aac_cmp over their input range), detect_dc (core and detector at zero swing), pd_pulse (power-down asserted while oscillating, then released) and iset_open (`make iset-open`). Run them with `signoff sim`.
 
@@ -167,8 +167,8 @@ Each fault is a patch in tests/faults/ that `signoff run` applies to a copy, and
 | Patch | Slip | Caught by |
 |---|---|---|
 | layout_replica_source | a replica follower's sources on RECT in layout/aac_detect.tcl | lvs of aac_detect |
-| circuit_tail_boost | the tail-gate boost units of aac_bias 10 times too long | precharge_vtail (45.6 mV at fast_hot, 34.5 mV at tt and 10.9 mV at slow_cold in the fault run of CI, cd8471a, so only fast_hot catches it) |
-| circuit_model_compensation | the compensation capacitor of aac_amp 3.7 um long in place of 37 um | model_loop_phase_margin, the model's phase margin at Q = 20 (45.7 degrees at tt, 34.5 at slow_cold and 57.1 at fast_hot in the fault run of CI, cd8471a) |
+| circuit_tail_boost | the tail-gate boost units of aac_bias 10 times too long | precharge_vtail (47.5 mV at fast_hot, 36.9 mV at tt and 17.7 mV at slow_cold in the fault run of CI, d570f57, so only fast_hot catches it) |
+| circuit_model_compensation | the compensation capacitor of aac_amp 3.7 um long in place of 37 um | model_loop_phase_margin, the model's phase margin at Q = 20 (45.9 degrees at tt, 34.7 at slow_cold and 57.2 at fast_hot in the fault run of CI, d570f57) |
 | logic_count_short | the qualifier's count compared with 30 in place of 31 | logic_bench |
 
 ## Files

@@ -11,16 +11,16 @@ Every figure below holds over 1.62 to 1.98 V and -40 to 85 C with a tank Q of 10
 | Figure | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
 | Differential swing, peak | 0.70 | 0.807 | 0.90 | V | schematic, extracted aac_detect |
-| Swing change, Q = 6 and 20 against Q = 10 | | 0.8 | 5 | % | schematic, extracted aac_detect |
+| Swing change, Q = 6 and 20 against Q = 10 | | 0.84 | 5 | % | schematic, extracted aac_detect |
 | Swing sigma over mean, mismatch | | 1.4 | 2 | % | schematic, extracted aac_detect, 30 samples |
-| READY after release of PD | | 1.04 | 2.0 | us | schematic, extracted aac_detect |
-| Overshoot after a 10% ISET step | | 0.25 | 20 | % | schematic, extracted aac_detect |
+| READY after release of PD | | 1.02 | 2.0 | us | schematic, extracted aac_detect |
+| Overshoot after a 10% ISET step | | 0.26 | 20 | % | schematic, extracted aac_detect |
 | Oscillation frequency, reference tank | 250 | 257.2 | 270 | MHz | schematic, extracted aac_detect |
 | Active power, tt | | 1.20 | 3.6 | mW | schematic, extracted aac_detect |
 | Power-down current, VDD and ISET, fast_hot | | 0.011 | 1 | uA | schematic, routed gates of the logic |
 | Phase noise at 100 kHz (stretch, not met) | | -108.6 | -112 | dBc/Hz | model, estimate from .noise |
 
-The typical values are from tt (1.8 V, 27 C), except the power-down current, which is stated at fast_hot. The limits are the specification's, and the results are from `signoff run signoff/aac_osc.toml` in `.ci/run` on a clean clone of commit cd8471a (CI, cd8471a), as are the other figures of this datasheet unless another run is named.
+The typical values are from tt (1.8 V, 27 C), except the power-down current, which is stated at fast_hot. The limits are the specification's, and the results are from `signoff run signoff/aac_osc.toml` in `.ci/run` on a clean clone of commit d570f57 (CI, d570f57), as are the other figures of this datasheet unless another run is named. The plots are drawn from the same run by doc/plots.py.
 
 ## Pins
 
@@ -67,13 +67,13 @@ The host may leave ISET flowing in power-down, or stop it and restart it after P
 
 Hold PD high while VDD ramps up, because the precharge latch inside the macro is cleared only by PD. In power-down every branch from VDD is off and the ISET pin is blocked, so the macro draws 0.011 uA at fast_hot with the ISET source flowing and CLK running, the logic's routed gates included.
 
-When PD falls, the macro first precharges its mirror lines and tail gate from the ISET current, which takes 106 to 129 ns after a long power-down, and holds CT at VDD meanwhile. Only then does it close the core's switch. The tail starts near half its Q = 10 current, the tank starts from the common-mode step, and the loop settles the swing within about 0.5 us. The follower headers of the detector open once the tail has pulled CT down from VDD, so no device of the macro sees more than the supply by over 16 mV at any corner, at release, in regulation or at power-down. The comparator's flag COMP is held low until the detector runs and while the tank check reports no tank, so it never rises before the swing exists. The ready qualifier synchronises COMP in two flip-flops and raises READY once COMP has been high for 32 further cycles of CLK, so READY follows COMP by 34 cycles (0.68 us at 50 MHz). A low COMP for one synchronised cycle, or PD, clears READY. In regulation READY never fell in any corner, host case or mismatch sample.
+When PD falls, the macro first precharges its mirror lines and tail gate from the ISET current, which takes 106 to 128 ns after a long power-down, and holds CT at VDD meanwhile. Only then does it close the core's switch. The tail starts near half its Q = 10 current, the tank starts from the common-mode step, and the loop settles the swing within about 0.5 us. The follower headers of the detector open once the tail has pulled CT down from VDD, so no device of the macro sees more than the supply by over 16 mV at any corner, at release, in regulation or at power-down. The comparator's flag COMP is held low until the detector runs and while the tank check reports no tank, so it never rises before the swing exists. The ready qualifier synchronises COMP in two flip-flops and raises READY once COMP has been high for 32 further cycles of CLK, so READY follows COMP by 34 cycles (0.68 us at 50 MHz). A low COMP for one synchronised cycle, or PD, clears READY. In regulation READY never fell in any corner, host case or mismatch sample.
 
 | Event | Time at tt | Bench |
 |---|---|---|
 | PD falls to the end of the precharge, after 1 ms of power-down | 115 ns | precharge, schematic |
-| PD falls to COMP high | 0.36 us | startup, schematic with extracted aac_detect |
-| PD falls to READY high | 1.04 us | startup, schematic with extracted aac_detect |
+| PD falls to COMP high | 0.35 us | startup, schematic with extracted aac_detect |
+| PD falls to READY high | 1.02 us | startup, schematic with extracted aac_detect |
 
 ## A missing tank
 
@@ -93,7 +93,7 @@ model/aac_model.py predicts the regulated swing from block benches that the `mod
 | Noise factor F | 16.0 | 21.8 | 13.7 |
 | Phase noise at 100 kHz, estimate | -108.6 dBc/Hz | -108.2 dBc/Hz | -108.9 dBc/Hz |
 
-Swing against tank Q from 4 to 30 and against ISET from -20% to +20% at each corner is in doc/model_sweeps.md (`make model-sweeps`, recorded before the release order, the tank check and the shorter resistor units of this revision, and not rerun since). There the model's swing is flat within 0.3% over Q, while the transistors move by 0.8% between Q = 6 and 20 in CI, cd8471a. So the loop's finite gain is not what sets the transistors' change, and the sweeps leave out the change of the core's common mode and ripple with the tail current. An ISET error of 10% moved the model's swing by about 8.5% in those sweeps.
+Swing against tank Q from 4 to 30 and against ISET from -20% to +20% at each corner is in doc/model_sweeps.md (`make model-sweeps`, recorded before the release order, the tank check and the shorter resistor units of this revision, and not rerun since). There the model's swing is flat within 0.3% over Q, while the transistors move by 0.84% between Q = 6 and 20 in CI, d570f57. So the loop's finite gain is not what sets the transistors' change, and the sweeps leave out the change of the core's common mode and ripple with the tail current. An ISET error of 10% moved the model's swing by about 8.5% in those sweeps.
 
 ![Swing against tank Q](swing_vs_q.png)
 
@@ -101,13 +101,13 @@ The phase noise is Leeson's equation with the noise factor F from .noise of the 
 
 ![Phase noise estimate](phase_noise.png)
 
-The model's start-up envelope does not match the transistors and is not fitted. From the pair's small-signal G_m at the park current it grows at 132 per us at tt against 91 per us on transistors, and it reaches 90% of the final swing 171 ns later than the transistors, which skip the loop's settling from the park swing because the amplifier slews VTAIL past its final level at first.
+The model's start-up envelope does not match the transistors and is not fitted. From the pair's small-signal G_m at the park current it grows at 132 per us at tt against 90 per us on transistors, and it reaches 90% of the final swing 171 ns later than the transistors, which skip the loop's settling from the park swing because the amplifier slews VTAIL past its final level at first.
 
 ## The aac_detect layout
 
 ![aac_detect layout](aac_detect_layout.png)
 
-The rectifier and its replica are drawn in common centroid, with the load and setting-string resistors in one interleaved array (README, Layout of aac_detect). The extracted block holds its zero-swing offset within -2.86 to 0.23 mV and its setting level at 0.186 V over the three corners (`signoff run signoff/aac_detect.toml` in CI, cd8471a), in 3883 um2.
+The rectifier and its replica are drawn in common centroid, with the load and setting-string resistors in one interleaved array (README, Layout of aac_detect). The extracted block holds its zero-swing offset within -2.86 to 0.23 mV and its setting level at 0.186 V over the three corners (`signoff run signoff/aac_detect.toml` in CI, d570f57), in 3883 um2.
 
 ## Limits of this data
 
