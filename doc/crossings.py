@@ -72,12 +72,12 @@ def deck(bench, crossing):
             continue
 
         # drop the bench's own supply, keeping its other parameters
-        if lowered.startswith(".param") and re.search(r"\bvdd\s*=", lowered):
+        if lowered.startswith(".param"):
             line = re.sub(r"\bvdd\s*=\s*\S+", "", line, flags=re.IGNORECASE)
             if line.split() == [".param"]:
                 continue
             for name, value in PARAMS.get(bench, {}).items():
-                line = re.sub(rf"\b{name}\s*=\s*\S+", f"{name}={value}", line, flags=re.IGNORECASE)
+                line = re.sub(rf"(?i)(?<=\s){name}=[^\s{{=]\S*", f"{name}={value}", line)
         if lowered.startswith(".include"):
             name = line.split(None, 1)[1].strip().strip('"')
             line = f".include {(ROOT / 'benches' / name).resolve()}"

@@ -366,9 +366,14 @@ def main():
     })
 
 
-if __name__ == "__main__":
+def run(entry, name):
+    """Run a command bench's main, turning a model or simulation error into exit 1."""
     try:
-        main()
+        entry()
     except (ModelError, OSError, ValueError) as error:
-        print(f"model: error: {error}", file=sys.stderr, flush=True)
+        print(f"{name}: error: {error}", file=sys.stderr, flush=True)
         sys.exit(1)
+
+
+if __name__ == "__main__":
+    run(main, "model")

@@ -168,8 +168,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ModelError, OSError, ValueError) as error:
-        print(f"model_loop: error: {error}", file=sys.stderr, flush=True)
-        sys.exit(1)
+    bench.run(main, "model_loop")

@@ -52,3 +52,28 @@ def test_missing_figure_fails(monkeypatch, tmp_path, capsys):
         crossings.main()
     assert stop.value.code == 1
     assert "precharge at ss_passives_low: vtail_err_mv not printed" in capsys.readouterr().out
+
+
+def test_deck_sets_parameters_on_any_param_line(tmp_path, monkeypatch):
+    import crossings
+
+    # a bench whose case parameter sits apart from its supply, and is compared in an expression
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "case.spice").write_text("\n".join([
+        "* case bench",
+        ".lib $PDK_ROOT/lib.spice tt",
+        ".param vdd=1.8 tank_q=10",
+        ".param broken=0",
+        ".param open_t1={broken == 2 ? 1 : 0}",
+        ".end",
+    ]) + "\n")
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    monkeypatch.setattr(crossings, "PARAMS", {"case": {"broken": "2", "tank_q": "20"}})
+    monkeypatch.setattr(crossings, "header", lambda *corner: "* header")
+
+    lines = crossings.deck("case", "slow_cold").splitlines()
+    print("\n".join(lines))
+    assert ".param broken=2" in lines
+    assert ".param  tank_q=20" in lines
+    assert ".param open_t1={broken == 2 ? 1 : 0}" in lines
+    assert not any(line.startswith(".lib") for line in lines)

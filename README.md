@@ -54,7 +54,29 @@ The tank's floating capacitor must be chosen so that it, the board capacitance a
 
 The datasheet, doc/datasheet.md, is the user guide. doc/datasheet_table.md lists every row of both configurations with its limit, worst result, corner and source, written by doc/datasheet_table.py from the figures of one whole sign-off. That sign-off is `.ci/run` on a clean clone of commit d570f57 with an empty HOME (CI, d570f57 below), which took 774 s on 8 cores and gave SIGNOFF PASS for aac_detect and SIGNOFF PASS for aac_osc. The whole-circuit benches simulate the extracted aac_detect and the schematics of the other blocks with estimated wire loads. The pd bench simulates the routed gate netlist of the logic (build/ready_qual.cdl, written by `make flow`) with CLK running, and the other whole-circuit benches its d_cosim view.
 
-What is not met stands in signoff/pending, which `.ci/run` prints: the stretch phase-noise figure, and the detector's offset at one crossing outside the sign-off corners (doc/crossings.md).
+What is not met stands in signoff/pending, which `.ci/run` prints: the stretch phase-noise figure, the detector's offset at one crossing outside the sign-off corners (doc/crossings.md), and a gate-to-drain stress of the follower headers at fast_hot that no row judges yet (doc/failures.md).
+
+| Figure | Limit | Worst result | Where | Source | Run |
+|---|---|---|---|---|---|
+| Swing, Q = 10 | 0.70 to 0.90 V | 0.786 to 0.836 V | slow_cold, fast_hot | schematic, extracted aac_detect | CI, d570f57 |
+| Swing over every corner, Q 6 to 20, host case and package (own rows) | 0.733 to 0.867 V | 0.782 to 0.838 V | slow_cold Q = 6, fast_hot package 1 | schematic, extracted aac_detect | CI, d570f57 |
+| Swing change over Q = 6 and 20, tt | at most 5% | 0.84% | tt | schematic, extracted aac_detect | CI, d570f57 |
+| Swing sigma over mean, 30 samples | at most 2% | 1.40% | tt | schematic, extracted aac_detect | CI, d570f57 |
+| READY after release | at most 2 us | 1.12 us | slow_cold | schematic, extracted aac_detect | CI, d570f57 |
+| READY in the other host cases (own row) | at most 2 us | 1.28 us | slow_cold, ISET restarted | schematic, extracted aac_detect | CI, d570f57 |
+| READY with no tank, CT open or T1 open (own row) | never | never | every corner | schematic, extracted aac_detect | CI, d570f57 |
+| Largest device voltage over the supply (own rows) | at most 20 mV | 15.4 mV | slow_cold, PD pulse | schematic, extracted aac_detect | CI, d570f57 |
+| Pins above VDD (own rows) | at most 300 mV | 6.9 mV | fast_hot | schematic, extracted aac_detect | CI, d570f57 |
+| Overshoot after a 10% ISET step | at most 20% | 0.42% | fast_hot | schematic, extracted aac_detect | CI, d570f57 |
+| Phase margin, Q = 20 (own row) | at least 60 degrees | 68.1 degrees | slow_cold | schematic | CI, d570f57 |
+| Model's phase margin, Q = 20 (own row) | at least 60 degrees | 72.1 degrees | slow_cold | model | CI, d570f57 |
+| VTAIL within 50 ns of the core switch closing (own row) | at most 40 mV | 27.6 mV | slow_cold | schematic | CI, d570f57 |
+| Frequency | 250 to 270 MHz | 253.5 MHz (251.1 MHz through a package) | fast_hot | schematic, extracted aac_detect | CI, d570f57 |
+| Power-down current, VDD and ISET | at most 1 uA | 0.011 uA | fast_hot | schematic, routed gates of the logic | CI, d570f57 |
+| Active power | at most 3.6 mW | 1.20 mW | tt | schematic, extracted aac_detect | CI, d570f57 |
+| Model swing against the transistors | at most 5% | 0.77% | tt | model against schematic, extracted aac_detect | CI, d570f57 |
+| Phase noise at 100 kHz (stretch, not met) | at most -112 dBc/Hz | -108.6 dBc/Hz | tt | model, estimate from .noise | CI, d570f57 |
+| Detector zero-swing offset | -3 to 3 mV | -2.86 mV | slow_cold | extracted aac_detect | CI, d570f57 |
 
 ![Start-up at tt](doc/startup_tt.png)
 

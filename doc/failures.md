@@ -178,3 +178,14 @@ The fourth is kept.
 ## Phase margin at the ss crossing with low passives
 
 With the compensation rescaled to 2.7 pF and 9.2 kohm, `make crossings` gave 59.4 degrees at Q = 20 at ss with low resistors and capacitors (1.62 V, -40 C), under the 60 degrees budgeted. The zero resistor is now about 12.9 kohm (L = 50 um), which puts the zero near 4.6 MHz and gives 62.1 degrees there (`python3 doc/crossings.py --benches loop`, schematic).
+
+## Benches and faults of this revision
+
+- The first notank deck chose its case with ngspice's `.if (broken == 0)`. signoff refused it, because the deck never used `{broken}` in braces, and ngspice stops with a syntax error on `.if ({broken} == 0)`. The case now opens links of 1e12 ohm, set from `{broken}` by parameter expressions.
+- doc/crossings.py set a bench's parameters only on the `.param` line that holds vdd, so the notank case parameter on a line of its own was left at its default. The script now sets them on any `.param` line, with a test.
+- With the compensation rescaled, the planted slip in XCC moved the model's crossover at fast_hot only to 1.71 MHz, inside the 0.6 to 2.0 MHz of model_loop_crossover, while the model's phase margin fell below 60 degrees at every corner. The fault is aimed at model_loop_phase_margin.
+- In the precharge deck, a `meas` result in `.control` keeps 7 digits, 1 ns at 1 ms, and after `setscale` a `meas ... from/to` still read the absolute time and measured the first release. vtail_err_mv is taken from the raw samples in a window from the last PDB edge, with a 100 ps breakpoint grid after the release.
+
+## Header gate kick
+
+A look at the inner nodes of the release at fast_hot, Q = 20, host case 2 (the startup deck run in plain ngspice with DHOLD saved) showed DHOLD, the follower headers' gate, 158 mV above VDD as the headers open and 140 mV below VSS as they start to close at power-down. The weak driver XDHP (W = 0.5 um, L = 15 um) carries about 60 fF of channel, and its charge lands on DHOLD's 0.1 pF as it turns off or on. A header then sees up to 2.31 V from gate to drain, over the 1.98 V rating. The headers are not among the devices of the device_excess rows, so no row caught it. It stands in signoff/pending.
