@@ -103,8 +103,8 @@ XOBN1 OPENB CS VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.15 as=0.15 
 XOBN2 OPENB OPEN VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2
 
 * follower header driver
-XDHP DHOLD OPEN VDD VDD sky130_fd_pr__pfet_01v8 L=15 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2 $ weak, and with XCDH it closes the headers over about 150 ns at power-down, after the tank has rung down
-XCDH DHOLD VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ about 0.1 pF, slows the closing edge only, the opening edge has the full pull-down
+XDHP DHOLD OPEN VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.8 ps=1.8 $ weak, and with XCDH it closes the headers over about 150 ns at power-down, after the tank has rung down, small in area so its channel charge hardly moves DHOLD
+XCDH DHOLD VSS sky130_fd_pr__cap_mim_m3_1 W=12 L=12 $ about 0.3 pF, slows the closing edge only, the opening edge has the full pull-down
 XDHN DHOLD OPEN VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2
 
 * all senses agree

@@ -31,7 +31,7 @@ When PD falls, aac_bias first runs a release precharge. Boost units, which are c
 
 The follower headers of aac_detect open only once a sense on CT has seen the tail pull the tank down from VDD, which sets the OPEN latch (cleared by PD). Opened earlier, the followers would turn on with the tank still at VDD and their charge would lift T1, T2 and CT above the supply. COMP passes to the qualifier only while OPEN is set and aac_tank reports a tank. aac_tank filters T1, T2 and CT through equal 500 kohm and 50 fF sections and compares each end with the centre tap. With the tank attached the inductor holds all three at one DC level. With no tank, CT open or one end open, the tail pulls CT down while an end stays near VDD, a sense conducts, and a latch cleared only by PD holds COMP low, so READY never rises. The check loads the tank with 1 Mohm, 0.39% of R_p at Q = 20.
 
-At power-down the core switch opens over about 30 ns and the follower headers close over about 150 ns, so that the tank rings down while the tail still holds its common mode, and no device sees more than the supply as the macro stops.
+At power-down the core switch opens over about 30 ns and the follower headers close over about 140 ns, so that the tank rings down while the tail still holds its common mode, and no device sees more than the supply as the macro stops.
 
 ## Pins
 
@@ -54,7 +54,7 @@ The tank's floating capacitor must be chosen so that it, the board capacitance a
 
 The datasheet, doc/datasheet.md, is the user guide. doc/datasheet_table.md lists every row of both configurations with its limit, worst result, corner and source, written by doc/datasheet_table.py from the figures of one whole sign-off. That sign-off is `.ci/run` on a clean clone of commit d570f57 with an empty HOME (CI, d570f57 below), which took 774 s on 8 cores and gave SIGNOFF PASS for aac_detect and SIGNOFF PASS for aac_osc. The whole-circuit benches simulate the extracted aac_detect and the schematics of the other blocks with estimated wire loads. The pd bench simulates the routed gate netlist of the logic (build/ready_qual.cdl, written by `make flow`) with CLK running, and the other whole-circuit benches its d_cosim view.
 
-What is not met stands in signoff/pending, which `.ci/run` prints: the stretch phase-noise figure, the detector's offset at one crossing outside the sign-off corners (doc/crossings.md), and a gate-to-drain stress of the follower headers at fast_hot that no row judges yet (doc/failures.md).
+What is not met stands in signoff/pending, which `.ci/run` prints: the stretch phase-noise figure, the detector's offset at one crossing outside the sign-off corners (doc/crossings.md), and a gate-to-drain stress of the follower headers at release that no row judges yet (doc/failures.md).
 
 | Figure | Limit | Worst result | Where | Source | Run |
 |---|---|---|---|---|---|

@@ -188,4 +188,6 @@ With the compensation rescaled to 2.7 pF and 9.2 kohm, `make crossings` gave 59.
 
 ## Header gate kick
 
-A look at the inner nodes of the release at fast_hot, Q = 20, host case 2 (the startup deck run in plain ngspice with DHOLD saved) showed DHOLD, the follower headers' gate, 158 mV above VDD as the headers open and 140 mV below VSS as they start to close at power-down. The weak driver XDHP (W = 0.5 um, L = 15 um) carries about 60 fF of channel, and its charge lands on DHOLD's 0.1 pF as it turns off or on. A header then sees up to 2.31 V from gate to drain, over the 1.98 V rating. The headers are not among the devices of the device_excess rows, so no row caught it. It stands in signoff/pending.
+A look at the inner nodes of the release at fast_hot, Q = 20, host case 2 (the startup deck run in plain ngspice with DHOLD and the follower drains saved) showed DHOLD, the follower headers' gate, 158 mV above VDD as the headers open and 140 mV below VSS as they start to close at power-down. The weak driver XDHP (W = 0.5 um, L = 15 um) carried about 60 fF of channel, and its charge landed on DHOLD's 0.1 pF as it turned off or on. The driver is now W = 0.42 um, L = 4 um with 0.3 pF on DHOLD, which closes the headers in 141 ns and keeps DHOLD within 15 mV of the rails, with device_excess at 15.4 mV at slow_cold and 11.8 mV at fast_hot in host case 2 (`signoff sim signoff/aac_osc.toml startup --at host=2`).
+
+The same run shows a stress that remains. At each release the follower drains float while the tail pulls the tank down, because the headers open only once CT has come down, and CT's fall couples them to 0.26 V below VSS. With the headers' gates at VDD, a header then sees 2.25 V from gate to drain, over the 1.98 V rating. The headers are not among the devices of the device_excess rows, so no row caught it. A keeper on each drain needs aac_detect redrawn, and the item stands in signoff/pending.
