@@ -75,3 +75,8 @@ iset-open: logic layout
 model-sweeps: logic layout
 	signoff sim $(CONFIG) model --corner tt,slow_cold,fast_hot --out build/model-sweeps -j 1
 	python3 -m model.sweeps build/model-sweeps
+
+# Tone at VREF through the amplitude loop to the oscillation frequency, at tt
+.PHONY: injection
+injection: logic layout
+	signoff sim $(CONFIG) inject --corner tt --out build/injection -j 1

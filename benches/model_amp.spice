@@ -90,6 +90,17 @@ foreach point 10 1e4 1e6 5e6 2e7
   meas ac ac_filter_re find filter_re at=$point
   meas ac ac_filter_im find filter_im at=$point
 end
+
+* input-referred noise at 10 kHz, 100 kHz and 1 MHz, where the amplitude loop's noise becomes phase noise
+* The bias sink is an ideal source here, so its own noise is left out.
+noise v(vtail) vinject dec 1 10k 1meg
+setplot noise1
+let amp_input_noise_10k_v = inoise_spectrum[0]
+let amp_input_noise_v = inoise_spectrum[1]
+let amp_input_noise_1m_v = inoise_spectrum[2]
+let amp_noise_points = length(inoise_spectrum)
+let amp_noise_last_hz = frequency[2]
+print amp_input_noise_10k_v amp_input_noise_v amp_input_noise_1m_v amp_noise_points amp_noise_last_hz
 quit
 .endc
 

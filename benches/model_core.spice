@@ -29,8 +29,8 @@ CW_T2 t2 0 20f
 CW_CT ct 0 15f
 CW_VTAIL vtail 0 15f
 
-* 0.2 pC across the tank starts the oscillation, and serves as the input of .noise
-IKICK t2 t1 DC 0 AC 1 PULSE(0 1m 1n 0.1n 0.1n 0.2n 1)
+* 0.2 pC across the tank starts the oscillation
+IKICK t2 t1 PULSE(0 1m 1n 0.1n 0.1n 0.2n 1)
 
 .control
 set num_threads=1
@@ -60,7 +60,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata tail_dc.dat tail_ma
 
-* pair and noise at each tail offset above park, tank at rest
+* pair at each tail offset above park, tank at rest
 foreach offset 0 0.015 0.03 0.045 0.06 0.075 0.09 0.105 0.12 0.135 0.15
   echo grid_offset = $offset
   let level = $park + $offset
@@ -68,8 +68,6 @@ foreach offset 0 0.015 0.03 0.045 0.06 0.075 0.09 0.105 0.12 0.135 0.15
   op
   let grid_gm_s = @m.xcore.xm1.msky130_fd_pr__pfet_01v8[gm]
   print grid_gm_s
-  noise v(t1,t2) ikick lin 1 260meg 260meg 1
-  print onoise_r.xtank.rp onoise.m.xcore.xm1.msky130_fd_pr__pfet_01v8 onoise.m.xcore.xm2.msky130_fd_pr__pfet_01v8 onoise.m.xcore.xms.msky130_fd_pr__nfet_01v8 onoise.m.xcore.xmt.msky130_fd_pr__nfet_01v8 onoise_r.xcore.xrg1.rbody onoise_r.xcore.xrg1.rhead onoise_r.xcore.xrg2.rbody onoise_r.xcore.xrg2.rhead onoise_spectrum
 end
 
 * settled swing, common mode and supply current at the same offsets

@@ -90,8 +90,7 @@ def run(bench, crossing, folder):
     work.mkdir(parents=True, exist_ok=True)
     path = work / f"{bench}.spice"
     path.write_text(deck(bench, crossing))
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True,
-                            timeout=1800)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True)
     (work / "run.log").write_text(result.stdout + result.stderr)
     output = result.stdout
     failed = result.returncode != 0 or re.search(r"^Error|fatal", result.stdout + result.stderr, re.M)
@@ -100,7 +99,7 @@ def run(bench, crossing, folder):
     if bench in POST and not failed:
         env = dict(os.environ, SIGNOFF_DIR=str(work), SIGNOFF_VDD=str(CROSSINGS[crossing][1]))
         post = subprocess.run([sys.executable, "-m", POST[bench]], cwd=ROOT, env=env,
-                              capture_output=True, text=True, timeout=300)
+                              capture_output=True, text=True)
         (work / "post.log").write_text(post.stdout + post.stderr)
         output += post.stdout
         failed = post.returncode != 0

@@ -140,7 +140,7 @@ NUMBER = re.compile(r"=\s*([-+0-9.eE]+)")
 def run_one(seed, group, folder):
     path = Path(folder) / f"{group.replace(' ', '_')}_{seed}.sp"
     path.write_text(deck(seed, group))
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=300)
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True)
     values = [float(match.group(1)) for line in result.stdout.splitlines()
               if line.startswith(("setting =", "offset =", "amplifier =")) for match in [NUMBER.search(line)] if match]
     if result.returncode != 0 or len(values) != 3:

@@ -16,7 +16,6 @@ import json
 import numpy as np
 
 from measure.waveform import envelope, read_table, swing
-from model import aac_model
 from model.sweeps import swing_at
 
 
@@ -79,19 +78,19 @@ def main():
     figure.tight_layout()
     figure.savefig("doc/swing_vs_q.png", dpi=90)
 
-    # plot the Leeson estimate against offset at tt
+    # plot the phase-noise estimate and its parts at tt
     print("plotting doc/phase_noise.png")
-    state = record["state"]
-    offsets = np.logspace(4, 7, 61)
-    noise = [aac_model.leeson_dbc(state["noise_factor"], 300.15, state["p_sig_w"], offset=offset)
-             for offset in offsets]
+    offsets = record["phase_noise"]["offsets"]
+    hertz = [offsets[label]["offset_hz"] for label in offsets]
     figure, axis = plt.subplots(figsize=(7, 3.5))
-    axis.semilogx(offsets, noise, label=f"F = {state['noise_factor']:.1f}")
-    axis.axhline(-112, color="gray", linestyle="--", label="-112 dBc/Hz at 100 kHz (stretch)")
+    for key, label, style in (("total_dbc", "total", "o-"), ("thermal_dbc", "thermal (Leeson, F from .noise)", "s--"),
+                              ("loop_dbc", "amplitude loop (FM)", "^--")):
+        axis.semilogx(hertz, [offsets[name][key] for name in offsets], style, label=label)
+    axis.axhline(-112, color="gray", linestyle=":", label="-112 dBc/Hz at 100 kHz (stretch)")
     axis.set_xlabel("offset (Hz)")
     axis.set_ylabel("L (dBc/Hz)")
     axis.legend(fontsize=8)
-    axis.set_title("Phase noise, Leeson estimate with F from .noise of the core, tt, Q = 10 (model)", fontsize=9)
+    axis.set_title("Phase noise at tt, Q = 10, estimate from .noise (model, schematic blocks)", fontsize=9)
     figure.tight_layout()
     figure.savefig("doc/phase_noise.png", dpi=90)
 

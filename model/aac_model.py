@@ -173,20 +173,47 @@ def first_time_at(times, heights, level):
 
 
 # Phase noise
+# ngspice's devices make no noise in a transient, so the noise comes from .noise
+# at operating points, and the phase noise is an estimate.
 
-# A simple model of feedback oscillator noise spectrum
-# ngspice's devices make no noise in a transient, so F comes from .noise at the
-# operating point and the phase noise is an estimate.
-def noise_factor(device_densities, rp_density):
-    """F = 1 + (device noise at the output) / (R_p noise at the output).
+# A general theory of phase noise in electrical oscillators, sections III and IV
+def tank_sensitivity(slopes):
+    """Weight of each instant in one period, the tank's phase sensitivity squared.
 
-    Densities are in V/sqrt(Hz) at the tank near f0, as ngspice's noise1 plot
-    gives each generator, so they add in power.
+    For a tank voltage A cos(w t) the impulse sensitivity is -sin(w t), that is
+    -dV/dt / (w A): charge put on the tank at a peak moves only the amplitude,
+    and charge at a zero crossing moves the phase most. The weights are
+    (dV/dt)^2 over their mean, so a flat sensitivity gives one at every instant.
     """
-    devices = checked("device noise", device_densities, 1)
-    if not math.isfinite(rp_density) or rp_density <= 0:
-        raise ModelError("noise: R_p density must be positive")
-    return 1 + float(np.sum(devices ** 2)) / rp_density ** 2
+    slopes = checked("tank slopes", slopes)
+    weights = slopes ** 2
+    if not np.any(weights > 0):
+        raise ModelError("tank slopes: all zero")
+    return weights / np.mean(weights)
+
+
+# A general theory of phase noise in electrical oscillators, section IV
+def cyclostationary_noise_factor(weights, groups, rp_power):
+    """F = 1 + sum over groups of sum_k w_k i_g(t_k)^2 / sum_k w_k i_Rp^2.
+
+    Each group gives the power density (A^2/Hz) that it drives into the shorted
+    tank at each sampled instant, from .noise at that instant's operating point.
+    R_p's own density is the reference. Returns F and each group's share of F - 1.
+    """
+    weights = checked("weights", weights)
+    rp_power = checked("R_p noise", rp_power, weights.size)
+    if rp_power.size != weights.size or np.any(rp_power <= 0):
+        raise ModelError("R_p noise: one positive value per instant needed")
+    if not groups:
+        raise ModelError("noise: no device groups")
+    reference = float(np.sum(weights * rp_power))
+    shares = {}
+    for name, power in groups.items():
+        power = checked(f"{name} noise", power, weights.size)
+        if power.size != weights.size or np.any(power < 0):
+            raise ModelError(f"{name} noise: one non-negative value per instant needed")
+        shares[name] = float(np.sum(weights * power)) / reference
+    return 1 + sum(shares.values()), shares
 
 
 # A simple model of feedback oscillator noise spectrum
@@ -309,3 +336,75 @@ def crossover_margin(frequency, loop):
     crossing = math.exp(math.log(frequency[i - 1]) + weight * math.log(frequency[i] / frequency[i - 1]))
     at_crossing = phase[i - 1] + weight * (phase[i] - phase[i - 1])
     return crossing, 180 + math.degrees(at_crossing)
+
+
+# Noise of the amplitude loop
+
+def local_derivative(x, xs, ys, span, name="value"):
+    """dy/dx at x from a least-squares parabola through the samples within span of x.
+
+    The oscillator's frequency can pass through a turning point against the swing,
+    where the slope of one segment or a chord across a step says little about the
+    slope at x itself.
+    """
+    xs = increasing(f"{name} abscissa", xs)
+    ys = checked(name, ys, xs.size)
+    if ys.size != xs.size:
+        raise ModelError(f"{name}: {ys.size} values for {xs.size} points")
+    if not xs[0] <= x <= xs[-1]:
+        raise ModelError(f"{name}: {x:.4g} outside {xs[0]:.4g} to {xs[-1]:.4g}")
+    near = np.abs(xs - x) <= span
+    if np.count_nonzero(near) < 3:
+        raise ModelError(f"{name}: fewer than 3 samples within {span:.3g} of {x:.4g}")
+    curve = np.polyfit(xs[near] - x, ys[near], 2)
+    return float(curve[1])
+
+
+def integrator_loop(omega_crossover, offset=OFFSET_HZ):
+    """Loop gain T(j w) = w_c / (j w) of an integrating amplifier at the offset."""
+    if omega_crossover <= 0 or offset <= 0:
+        raise ModelError("loop: crossover and offset must be positive")
+    return omega_crossover / (1j * 2 * math.pi * offset)
+
+
+# Design of a CMOS IF VCO with Automatic Amplitude Control, section 2-2
+def swing_noise(compare_noise, detector_slope, tail_noise, swing_per_amp, loop):
+    """Swing noise density (V/sqrt(Hz)) that the amplitude loop leaves.
+
+    Noise at the comparison of VDET with VREF (detector, setting lines, filter and
+    the amplifier's input) is followed by the loop: the swing moves by v / k_d
+    times T / (1 + T). Noise of the tail current moves the swing by dS/dI, and the
+    loop cuts that by 1 / (1 + T).
+    """
+    if compare_noise < 0 or tail_noise < 0:
+        raise ModelError("swing noise: negative density")
+    if detector_slope <= 0 or swing_per_amp < 0:
+        raise ModelError("swing noise: detector slope must be positive")
+    loop = complex(loop)
+    follow = abs(loop / (1 + loop))
+    cut = abs(1 / (1 + loop))
+    return math.hypot(compare_noise / detector_slope * follow, tail_noise * swing_per_amp * cut)
+
+
+def fm_phase_noise(swing_density, slope_hz_per_v, offset=OFFSET_HZ):
+    """L(offset) = S_f / (2 offset^2) with S_f = (K_s dS)^2, as a power ratio per Hz.
+
+    The swing's noise dS turns into frequency noise through the swing-to-frequency
+    slope K_s; small frequency noise gives two sidebands of S_f / (2 f^2) each.
+    """
+    if swing_density < 0 or offset <= 0:
+        raise ModelError("FM noise: negative density or offset")
+    return (slope_hz_per_v * swing_density) ** 2 / (2 * offset ** 2)
+
+
+def to_dbc(power):
+    if not power > 0:
+        raise ModelError("phase noise: power must be positive for dBc")
+    return 10 * math.log10(power)
+
+
+def total_dbc(thermal_dbc, loop_power):
+    """Thermal term in dBc/Hz and the loop's term as a power ratio, added in power."""
+    if not math.isfinite(thermal_dbc) or loop_power < 0:
+        raise ModelError("phase noise: bad thermal term or negative loop term")
+    return to_dbc(10 ** (thermal_dbc / 10) + loop_power)

@@ -12,6 +12,7 @@ import numpy as np
 
 from measure.waveform import MeasureError, envelope, read_table
 from model import aac_model as model
+from model import pnoise
 from model.aac_model import ModelError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,24 +23,12 @@ DETECT_POINTS = 7
 START_SHARE = 0.05
 GROWTH_SHARE = 0.3
 SETTLED_SHARE = 0.9
-NGSPICE_LIMIT_S = 900
+SLOPE_STEP_V = 0.05
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})\s*$")
 FAILURE = re.compile(r"^\s*Error:|simulation\(s\) aborted|Simulation interrupted")
 
-# Generators of aac_core in ngspice's noise1 plot
-CORE_NOISE = [
-    "onoise.m.xcore.xm1.msky130_fd_pr__pfet_01v8",
-    "onoise.m.xcore.xm2.msky130_fd_pr__pfet_01v8",
-    "onoise.m.xcore.xms.msky130_fd_pr__nfet_01v8",
-    "onoise.m.xcore.xmt.msky130_fd_pr__nfet_01v8",
-    "onoise_r.xcore.xrg1.rbody",
-    "onoise_r.xcore.xrg1.rhead",
-    "onoise_r.xcore.xrg2.rbody",
-    "onoise_r.xcore.xrg2.rhead",
-]
-TANK_NOISE = "onoise_r.xtank.rp"
 
 
 def say(text):
@@ -110,12 +99,8 @@ def simulate(name, text, env, links=()):
             path.unlink()
         path.symlink_to(target)
     say(f"running {name}")
-    try:
-        with open(folder / "run.log", "w") as log:
-            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT, timeout=NGSPICE_LIMIT_S)
-    except subprocess.TimeoutExpired:
-        raise ModelError(f"{name}: ngspice ran past {NGSPICE_LIMIT_S} s") from None
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     output = (folder / "run.log").read_text(errors="replace")
     if result.returncode != 0:
         raise ModelError(f"{name}: ngspice exit {result.returncode}, see {folder / 'run.log'}")
@@ -174,12 +159,8 @@ def core_results(log, folder):
     if offsets != [group["grid_offset"] for group in small]:
         raise ModelError("core: the two grids differ")
 
-    # zero-swing gm and noise, then the settled oscillation
-    gm, tank_noise, core_noise = [], [], []
-    for group in small:
-        gm.append(need(group, ["grid_gm_s"], "core op")[0])
-        tank_noise.append(need(group, [TANK_NOISE], "core noise")[0])
-        core_noise.append(need(group, CORE_NOISE, "core noise"))
+    # zero-swing gm, then the settled oscillation
+    gm = [need(group, ["grid_gm_s"], "core op")[0] for group in small]
     swing, vcm, supply = zip(*[need(group, ["grid_swing_v", "grid_vcm_v", "grid_tail_ma"], "core tran")
                                for group in large])
     try:
@@ -190,7 +171,6 @@ def core_results(log, folder):
         "park_v": park, "gm_park_s": gm_park, "gm2_park_s": gm2_park, "tail_park_ma": tail_park,
         "vtail_v": [park + offset for offset in offsets], "swing_v": list(swing),
         "vcm_v": list(vcm), "supply_ma": list(supply), "gm_s": gm,
-        "tank_noise": tank_noise, "core_noise": core_noise,
         "dc_vtail_v": tail["v-sweep"].tolist(), "dc_tail_ma": tail["tail_ma"].tolist(),
     }
 
@@ -211,7 +191,12 @@ def amp_results(log):
         head, ["amp_input_error_v", "amp_gain", "amp_gm_s", "amp_unity_hz", "amp_cout_f"], "amplifier")
     if gain <= 1 or gm <= 0 or cout <= 0:
         raise ModelError("amplifier: gain, gm or output capacitance out of range")
-    return {"input_error_v": error, "gain": gain, "gm_s": gm, "unity_hz": unity, "cout_f": cout}
+    noise = need(head, ["amp_input_noise_10k_v", "amp_input_noise_v", "amp_input_noise_1m_v",
+                        "amp_noise_points", "amp_noise_last_hz"], "amplifier noise")
+    if noise[3] != 3 or abs(noise[4] - 1e6) > 1 or min(noise[:3]) <= 0:
+        raise ModelError("amplifier noise: not three positive points at 10 kHz, 100 kHz and 1 MHz")
+    return {"input_error_v": error, "gain": gain, "gm_s": gm, "unity_hz": unity, "cout_f": cout,
+            "input_noise_v": dict(zip(pnoise.OFFSETS_HZ, noise[:3]))}
 
 
 # Model from the block results
@@ -235,27 +220,116 @@ def operating_point(core, s0):
     return vtail0, model.local_slope(vtail0, vtail, swing, "swing against tail gate")
 
 
-def noise_factor_at(core, vtail0):
-    """F at each grid point, interpolated to the operating tail gate."""
-    factors = [model.noise_factor(devices, tank)
-               for devices, tank in zip(core["core_noise"], core["tank_noise"])]
-    return model.interpolate(vtail0, core["vtail_v"], factors, "noise factor"), factors
-
-
 def steady_state(core, detect, amp, env):
     rp = model.tank_resistance(TANK_Q)
     s0, slope = model.invert_detector(detect["amplitude_v"], detect["error_v"])
     vtail0, envelope_gain = operating_point(core, s0)
     swing = model.regulated_swing(s0, slope, amp["gain"], amp["input_error_v"], envelope_gain)
-    f_factor, _ = noise_factor_at(core, vtail0)
-    p_sig = model.signal_power(swing, rp)
     return {
         "rp_ohm": rp, "s0_v": s0, "detector_slope": slope, "vtail0_v": vtail0,
         "envelope_gain": envelope_gain, "swing_v": swing,
         "loop_gain": model.loop_gain(amp["gain"], slope, envelope_gain),
-        "noise_factor": f_factor, "p_sig_w": p_sig,
-        "pn_dbc": model.leeson_dbc(f_factor, env["temp"] + 273.15, p_sig, q=TANK_Q),
+        "crossover_rad_s": model.crossover(amp["gm_s"], amp["cout_f"], slope, envelope_gain),
     }
+
+
+def pnoise_run(name, level, env):
+    """Blocks on the tank at one tail gate: the last periods' state, swing and period."""
+    deck = compose("model_pnoise.spice", {"tank_q": TANK_Q, "vtail_level": level}, env)
+    simulate(name, deck, env)
+    table = pnoise.state(env["dir"] / name / "state.dat")
+    diff = table["t1"] - table["t2"]
+    times, _ = pnoise.instants(table["time"], diff)
+    window = table["time"] >= times[0]
+    return {"deck": deck, "table": table, "times": times, "level_v": level,
+            "swing_v": float(np.ptp(diff[window])) / 2,
+            "period_s": pnoise.period(table["time"], diff)}
+
+
+def phase_noise(core, amp, state, env):
+    """Thermal term from .noise at frozen states through one period, and the amplitude loop's term."""
+    temperature = env["temp"] + 273.15
+
+    # blocks on the tank at the model's tail gate, then at the gate that gives the whole circuit's
+    # swing, because the detector and the check load the tank there, and a step either side of it
+    target = state["transistor_swing_v"]
+    gain = state["envelope_gain"]
+    probe = pnoise_run("pnoise_probe", state["vtail0_v"], env)
+    level = state["vtail0_v"] - (probe["swing_v"] - target) / gain
+    step = SLOPE_STEP_V / gain
+    runs = [pnoise_run(name, level + offset, env)
+            for name, offset in (("pnoise_low", -step), ("pnoise_tran", 0.0), ("pnoise_high", step))]
+    centre = runs[1]
+    swing, period, table, times, deck = (centre[key] for key in ("swing_v", "period_s", "table", "times", "deck"))
+    if abs(swing - target) > 0.01 * target:
+        raise ModelError(f"phase noise: swing {swing:.4g} V at the frozen states, whole circuit {target:.4g} V")
+
+    # swing-to-frequency slope at the centre, through a parabola, because the frequency can
+    # turn over near the regulated swing
+    swings = [run["swing_v"] for run in runs]
+    k_s = model.local_derivative(swing, swings, [1 / run["period_s"] for run in runs],
+                                 2 * max(abs(value - swing) for value in swings), "frequency against swing")
+    log = simulate("pnoise_frozen", pnoise.frozen_deck(deck, table, times), env)
+    found = pnoise.read_noise(log)
+
+    # thermal term: F weighted by the tank's sensitivity, Leeson with the tank's power
+    factor, shares, rp_power = pnoise.thermal(found, pnoise.slopes_at(table, times))
+    pnoise.check_rp(rp_power, state["rp_ohm"], temperature)
+    p_sig = model.signal_power(swing, state["rp_ohm"])
+    thermal_dbc = model.leeson_dbc(factor, temperature, p_sig, f0=1 / period, q=TANK_Q)
+
+    # loop term: noise at the comparison and in the tail current, through the loop, times K_s
+    current_slope = 1e-3 * model.local_slope(state["vtail0_v"], core["vtail_v"], core["supply_ma"],
+                                             "supply current against tail gate")
+    if current_slope <= 0:
+        raise ModelError("core: supply current does not rise with the tail gate")
+    offsets = {}
+    for label, offset in pnoise.OFFSETS_HZ.items():
+        compare_power, compare_groups = pnoise.baseband(found, f"compare_{label}")
+        supply_power, _ = pnoise.baseband(found, f"supply_{label}")
+        compare = math.sqrt(compare_power + amp["input_noise_v"][label] ** 2)
+        tail = math.sqrt(supply_power)
+        loop = model.integrator_loop(state["crossover_rad_s"], offset)
+        swing_noise = model.swing_noise(compare, state["detector_slope"], tail,
+                                        state["envelope_gain"] / current_slope, loop)
+        loop_power = model.fm_phase_noise(swing_noise, k_s, offset)
+        thermal_power = 10 ** (model.leeson_dbc(factor, temperature, p_sig, f0=1 / period, q=TANK_Q,
+                                                offset=offset) / 10)
+        offsets[label] = {"offset_hz": offset, "thermal_dbc": model.to_dbc(thermal_power),
+                          "loop_dbc": model.to_dbc(loop_power),
+                          "total_dbc": model.to_dbc(thermal_power + loop_power),
+                          "compare_v": compare, "compare_groups": compare_groups, "tail_a": tail,
+                          "swing_v": swing_noise, "follow": abs(loop / (1 + loop))}
+    at = offsets["100k"]
+    if abs(at["thermal_dbc"] - thermal_dbc) > 1e-6:
+        raise ModelError("phase noise: thermal term differs at 100 kHz")
+    figures = {
+        "pn_100k_dbc": at["total_dbc"],
+        "pn_thermal_dbc": thermal_dbc,
+        "pn_loop_dbc": at["loop_dbc"],
+        "pn_10k_dbc": offsets["10k"]["total_dbc"],
+        "pn_1m_dbc": offsets["1m"]["total_dbc"],
+        "noise_factor": factor,
+        "pnoise_swing_v": swing,
+        "pnoise_vtail_v": level,
+        "pnoise_swing_low_v": swings[0],
+        "pnoise_swing_high_v": swings[2],
+        "pnoise_freq_low_mhz": 1e-6 / runs[0]["period_s"],
+        "pnoise_freq_high_mhz": 1e-6 / runs[2]["period_s"],
+        "pnoise_freq_mhz": 1e-6 / period,
+        "swing_to_freq_mhz_per_v": k_s * 1e-6,
+        "swing_noise_nv": at["swing_v"] * 1e9,
+        "compare_noise_nv": at["compare_v"] * 1e9,
+        "amp_input_noise_nv": amp["input_noise_v"]["100k"] * 1e9,
+        "tail_noise_na": at["tail_a"] * 1e9,
+        "loop_follow_100k": at["follow"],
+    }
+    for name, _ in pnoise.GROUPS:
+        if name != "tank":
+            figures[f"noise_factor_{name}"] = shares.get(name, 0.0)
+    for name, _ in pnoise.GROUPS:
+        figures[f"compare_noise_{name}_nv"] = math.sqrt(at["compare_groups"].get(name, 0.0)) * 1e9
+    return figures, offsets
 
 
 def startup(core, amp, state, osc_table, vdd):
@@ -342,13 +416,18 @@ def main():
               "core": core, "detect": detect, "amp": amp, "state": state, "startup": start}
     (env["dir"] / "model.json").write_text(json.dumps(record, indent=1))
 
-    say("pn_100k_dbc is a Leeson estimate with F from .noise, because ngspice's devices are silent in a transient")
+    noise, offsets = phase_noise(core, amp, state, env)
+    record["phase_noise"] = {"figures": noise, "offsets": offsets}
+    (env["dir"] / "model.json").write_text(json.dumps(record, indent=1))
+
+    say("pn_100k_dbc adds a Leeson term, with F from .noise at 32 frozen states through one period"
+        " weighted by the tank's sensitivity, and the amplitude loop's noise times the swing-to-frequency"
+        " slope, because ngspice's devices are silent in a transient")
     error_pct = 100 * abs(state["swing_v"] - state["transistor_swing_v"]) / state["transistor_swing_v"]
     print_figures({
         "swing_error_pct": error_pct,
         "model_swing_v": state["swing_v"],
         "transistor_swing_v": state["transistor_swing_v"],
-        "pn_100k_dbc": state["pn_dbc"],
         "detector_zero_swing_v": state["s0_v"],
         "detector_slope_v_per_v": state["detector_slope"],
         "amp_gain_db": 20 * math.log10(amp["gain"]),
@@ -360,9 +439,8 @@ def main():
         "vtail_regulation_v": state["vtail0_v"],
         "park_v": core["park_v"],
         "gm_park_ms": core["gm_park_s"] * 1e3,
-        "noise_factor": state["noise_factor"],
-        "p_sig_uw": state["p_sig_w"] * 1e6,
         **start,
+        **noise,
     })
 
 

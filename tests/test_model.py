@@ -34,17 +34,6 @@ def test_tank_power_matches_architecture():
     assert model.signal_power(0.8, rp) == pytest.approx(163.2e-6, rel=1e-3)
 
 
-def test_noise_factor_adds_in_power():
-    print("noise factor from densities in V/sqrt(Hz)")
-    assert model.noise_factor([0.0], 2e-9) == pytest.approx(1)
-    assert model.noise_factor([2e-9, 2e-9], 2e-9) == pytest.approx(3)
-    assert model.noise_factor([4e-9], 2e-9) == pytest.approx(5)
-    with pytest.raises(ModelError):
-        model.noise_factor([1e-9], 0)
-    with pytest.raises(ModelError):
-        model.noise_factor([], 1e-9)
-
-
 def test_growth_rate_and_envelope():
     print("envelope with a known growth rate")
     rp = 2000
@@ -132,7 +121,9 @@ def test_figures_and_missing_results():
 
 
 def test_amp_results_reject_nonsense():
-    log = "amp_input_error_v = 1e-4\namp_gain = 0.5\namp_gm_s = 1e-5\namp_unity_hz = 1e5\namp_cout_f = 4e-12\n"
+    log = ("amp_input_error_v = 1e-4\namp_gain = 0.5\namp_gm_s = 1e-5\namp_unity_hz = 1e5\n"
+           "amp_cout_f = 4e-12\namp_input_noise_10k_v = 3e-7\namp_input_noise_v = 1e-7\n"
+           "amp_input_noise_1m_v = 5e-8\namp_noise_points = 3\namp_noise_last_hz = 1e6\n")
     with pytest.raises(ModelError):
         bench.amp_results(log)
 
