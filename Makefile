@@ -41,10 +41,17 @@ run: logic layout
 	signoff sim $(CONFIG) startup --corner tt --at tank_q=10 --at host=0 --at package=0 -j 1 --out build/run
 	python3 -m measure.summary build/run/spec/values.csv
 
-# Run the project's own tests, then the whole sign-off of every configuration
+# Run the project's own tests beside the whole sign-off of every configuration
+# pytest takes about a minute on one core, so it runs while the sign-off fills the others.
 test: logic layout
-	python3 -m pytest -q tests
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	mkdir -p build
+	python3 -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	status=0; \
+	for config in $(CONFIGS); do signoff run $$config || { status=1; break; }; done; \
+	wait $$tests; tested=$$?; \
+	echo "make: pytest output"; cat build/pytest.log; \
+	if [ $$tested -ne 0 ]; then echo "make: pytest failed"; exit 1; fi; \
+	exit $$status
 
 # Remake the datasheet plots and table from the runs of the last `make test`
 plots:

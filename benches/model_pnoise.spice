@@ -52,13 +52,13 @@ CB1 T1 VSS 0.3p
 CB2 T2 VSS 0.306p
 .ends tank_frozen
 
-* 300 ns settles the swing at Q = 10; the last 12 ns, three periods, are kept
+* 200 ns settles the swing at Q = 10 within 0.01%; the last 12 ns, three periods, are kept
 * at steps of at most 10 ps
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 300n 288n 10p
+tran 10p 200n 188n 10p
 wrdata state.dat all
 quit
 .endc

@@ -165,7 +165,7 @@ The changes above (the reference filters, the pin block and release precharge, t
 Findings of the third review
 ----------------------------
 
-Every row of the specification was met when three reviewers who had no part in the design read the netlists, benches, layout and documents and ran benches on copies of the project. Findings 17 to 19 (phase noise and the pair's headroom) and 22 and 23 (the detector's redraw) are not covered here and stay open.
+Every row of the specification was met when three reviewers who had no part in the design read the netlists, benches, layout and documents and ran benches on copies of the project. Findings 17 to 19 (phase noise and the pair's headroom) follow in their own section. Findings 22 and 23 (the detector's redraw) are not covered here and stay open.
 
 .. list-table::
    :header-rows: 1
@@ -211,6 +211,36 @@ Every row of the specification was met when three reviewers who had no part in t
      - low
      - Each figure is given once, in the datasheet table with the run that made it, and the documents point to the rows. The tail is 60 times the replica.
      - doc/datasheet_table.md and the README.
+
+Phase noise and the pair's headroom
+-----------------------------------
+
+These three findings of the third review concern the phase-noise estimate. The estimate is now built as the findings ask, and the stretch rows it feeds are still missed, so findings 17 and 19 stay open in signoff/pending with their figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The estimate left out the amplitude loop. The loop's noise at the comparison of VDET with VREF moves the swing, and the swing moves the frequency.
+     - high
+     - The model bench adds the loop's term: .noise at 100 kHz of VDET - VREF at each frozen state, the amplifier's input noise from its own bench, and the tail current's noise, through the loop's transfer and the detector slope, times the swing-to-frequency slope from three runs of the blocks at and 0.05 V either side of the regulated swing. The slope turned out to be the weak point, and a whole-circuit run with a 100 kHz tone at VREF checks the chain once.
+     - phase_noise at tt and the project's stretch rows phase_noise_corners and phase_noise_tt_aim (model bench), with the thermal and loop terms, the slope and the comparison noise by group printed at every corner; ``make injection``, recorded in doc/injection.md (outside CI). Still open: the loop's term sets the total at slow_cold and fast_hot.
+   * - 18
+     - F came from .noise at zero swing, where the tail is common mode and the gate resistors looked dominant.
+     - high
+     - .noise at 32 instants through one period of the running blocks (core, detector with its filter, tank check, bias), each node held at its value, weighted by the tank's sensitivity (dV/dt squared), with F split into pair, gate resistors, tail, core switch, detector, tank check, setting lines and the host's source. 16 and 64 instants give F within 2% of 32. A capacitor at CT, which the review proposed, moved the noise from the tail to the gate resistors and the pair and raised F (doc/failures.md), and is not built.
+     - The model bench's noise_factor and noise_factor_GROUP figures at every corner, and tests/test_pnoise.py.
+   * - 19
+     - The pair runs in deep triode at fast_hot, and the swing-to-frequency slope triples.
+     - medium
+     - Not fixed. The slope is printed at every corner, and the attempts in doc/failures.md show that a resistor at the pair's sources does not change the pair's VSD at the peak. A gate bias above the centre tap would, and it is a change of the core's interface that needs a review before it is built.
+     - swing_to_freq_mhz_per_v of the model bench at every corner; phase_noise_corners in signoff/pending.
 
 Review of the tank check and the header release
 -----------------------------------------------

@@ -78,19 +78,22 @@ def main():
     figure.tight_layout()
     figure.savefig("doc/swing_vs_q.png", dpi=90)
 
-    # plot the phase-noise estimate and its parts at tt
+    # plot the phase-noise estimate and its parts at tt, and the totals at the other corners
     print("plotting doc/phase_noise.png")
     offsets = record["phase_noise"]["offsets"]
     hertz = [offsets[label]["offset_hz"] for label in offsets]
     figure, axis = plt.subplots(figsize=(7, 3.5))
-    for key, label, style in (("total_dbc", "total", "o-"), ("thermal_dbc", "thermal (Leeson, F from .noise)", "s--"),
-                              ("loop_dbc", "amplitude loop (FM)", "^--")):
+    for key, label, style in (("total_dbc", "total, tt", "o-"), ("thermal_dbc", "thermal, tt (Leeson, F from .noise)", "s--"),
+                              ("loop_dbc", "amplitude loop, tt (FM)", "^--")):
         axis.semilogx(hertz, [offsets[name][key] for name in offsets], style, label=label)
+    for corner in ("slow_cold", "fast_hot"):
+        other = json.loads((runs / "model" / corner / "model.json").read_text())["phase_noise"]["offsets"]
+        axis.semilogx(hertz, [other[name]["total_dbc"] for name in other], ".:", label=f"total, {corner}")
     axis.axhline(-112, color="gray", linestyle=":", label="-112 dBc/Hz at 100 kHz (stretch)")
     axis.set_xlabel("offset (Hz)")
     axis.set_ylabel("L (dBc/Hz)")
     axis.legend(fontsize=8)
-    axis.set_title("Phase noise at tt, Q = 10, estimate from .noise (model, schematic blocks)", fontsize=9)
+    axis.set_title("Phase noise, Q = 10, estimate from .noise (model; schematic blocks, extracted aac_detect)", fontsize=9)
     figure.tight_layout()
     figure.savefig("doc/phase_noise.png", dpi=90)
 

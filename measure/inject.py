@@ -95,7 +95,7 @@ def measure(table, hz=TONE_HZ, start=SETTLE_S, periods=TONE_PERIODS):
     middle, freq = cycle_frequency(edges)
 
     # lock in on each signal, averaged over every cycle
-    tones = {"freq": lock_in(middle, freq, hz)}
+    tones = {"freq": lock_in(middle, freq, hz), "freq_second": lock_in(middle, freq, 2 * hz)}
     for name in ["vref", "vdet", "vtail"]:
         tones[name] = lock_in(middle, cycle_means(time, table[name], edges), hz)
     if abs(tones["vref"]) < MIN_TONE_V:
@@ -116,6 +116,8 @@ def measure(table, hz=TONE_HZ, start=SETTLE_S, periods=TONE_PERIODS):
         "inject_freq_dev_khz": abs(tones["freq"]) * 1e-3,
         "inject_ratio_mhz_per_v": signed_ratio(tones["freq"], tones["vref"]) * 1e-6,
         "inject_phase_deg": phase_deg(tones["freq"], tones["vref"]),
+        "inject_freq_second_khz": abs(tones["freq_second"]) * 1e-3,
+        "inject_slope_mhz_per_v": signed_ratio(tones["freq"], tones["swing"]) * 1e-6,
         "inject_vtail_mv": abs(tones["vtail"]) * 1e3,
         "inject_vtail_phase_deg": phase_deg(tones["vtail"], tones["vref"]),
         "inject_vdet_mv": abs(tones["vdet"]) * 1e3,

@@ -2,6 +2,7 @@
 
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -160,10 +161,13 @@ def loop_figures(q, found):
 def main():
     env = bench.corner()
     say(f"corner {env['name']}, {env['vdd']} V, {env['temp']} C")
+    # run the two tanks' block chains side by side, one ngspice thread each
+    say(f"tank Q {CROSSOVER_Q} and {MARGIN_Q}")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        found = dict(zip((CROSSOVER_Q, MARGIN_Q), pool.map(lambda q: blocks(q, env), (CROSSOVER_Q, MARGIN_Q))))
     values = {}
     for q in (CROSSOVER_Q, MARGIN_Q):
-        say(f"tank Q {q}")
-        values.update(loop_figures(q, blocks(q, env)))
+        values.update(loop_figures(q, found[q]))
     bench.print_figures(values)
 
 

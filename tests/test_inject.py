@@ -77,6 +77,9 @@ def test_swing_and_tail_tones():
     print("10 mV swing tone and 4 mV tail tone a quarter period ahead")
     figures = inject.measure(fm_table(30e3, 3e-3, swing_tone_v=10e-3, vtail_v=4e-3))
     assert figures["inject_swing_tone_mv"] == pytest.approx(10, rel=0.02)
+    assert figures["inject_slope_mhz_per_v"] == pytest.approx(3.0, rel=0.02)
+    falling = inject.measure(fm_table(30e3, 3e-3, freq_phase_deg=180, swing_tone_v=10e-3))
+    assert falling["inject_slope_mhz_per_v"] == pytest.approx(-3.0, rel=0.02)
     assert figures["inject_swing_phase_deg"] == pytest.approx(0, abs=2)
     assert figures["inject_vtail_mv"] == pytest.approx(4, rel=0.01)
     assert figures["inject_vtail_phase_deg"] == pytest.approx(90, abs=1)
@@ -88,6 +91,7 @@ def test_second_harmonic_stays_out():
     print("100 kHz deviation beside a 60 kHz deviation at twice the tone")
     figures = inject.measure(fm_table(100e3, 3e-3, second_hz=60e3))
     assert figures["inject_freq_dev_khz"] == pytest.approx(100, rel=0.01)
+    assert figures["inject_freq_second_khz"] == pytest.approx(60, rel=0.01)
     assert figures["inject_phase_deg"] == pytest.approx(0, abs=1)
 
 

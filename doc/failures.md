@@ -191,3 +191,23 @@ With the compensation rescaled to 2.7 pF and 9.2 kohm, `make crossings` gave 59.
 A look at the inner nodes of the release at fast_hot, Q = 20, host case 2 (the startup deck run in plain ngspice with DHOLD and the follower drains saved) showed DHOLD, the follower headers' gate, 158 mV above VDD as the headers open and 140 mV below VSS as they start to close at power-down. The weak driver XDHP (W = 0.5 um, L = 15 um) carried about 60 fF of channel, and its charge landed on DHOLD's 0.1 pF as it turned off or on. The driver is now W = 0.42 um, L = 4 um with 0.3 pF on DHOLD, which closes the headers in 141 ns and keeps DHOLD within 15 mV of the rails, with device_excess at 15.4 mV at slow_cold and 11.8 mV at fast_hot in host case 2 (`signoff sim signoff/aac_osc.toml startup --at host=2`).
 
 The same run shows a stress that remains. At each release the follower drains float while the tail pulls the tank down, because the headers open only once CT has come down, and CT's fall couples them to 0.26 V below VSS. With the headers' gates at VDD, a header then sees 2.25 V from gate to drain, over the 1.98 V rating. The headers are not among the devices of the device_excess rows, so no row caught it. A keeper on each drain needs aac_detect redrawn, and the item stands in signoff/pending.
+
+## Phase noise
+
+The first estimate took F from .noise of the core at zero swing, where the tail is common mode and the gate resistors looked dominant (F of 14 to 22), and it left out the amplitude loop. The model bench now takes .noise at 32 frozen states through one period of the running blocks and adds the loop's noise through the swing-to-frequency slope (README, Phase noise). Three faults of the new estimate were found while it was built.
+
+- The frozen states were first taken at the tail gate of the model's core grid, which gave 0.838 V of swing at tt against 0.807 V in the whole circuit, because the grid has no detector or tank check on the tank. The bench now corrects the gate once and checks the swing within 1%.
+- The swing-to-frequency slope was first taken from one segment of the core grid, 2.3 MHz/V at tt, and then from a parabola through the grid. Frequency against swing has its maximum within about 0.01 V of the regulated swing at tt, so the segments either side give +2.3 and -2.9 MHz/V, and the grid, without the detector's load, puts the maximum 9 mV lower than the blocks do. The slope now comes from three runs of the blocks with the detector and the check, at the regulated swing and 0.05 V either side. It gives 0.28 MHz/V at tt, and the tone injection gives 0.275 (doc/injection.md).
+- The model bench stopped ngspice after 900 s of wall time, a limit in seconds. It now has no limit of its own.
+
+Four attempts at the stretch rows were made. Each was a model bench at tt and fast_hot (and slow_cold for the fourth) on a copy of commit 9d6d225 with the change alone, and none is kept.
+
+| Change | tt total (thermal, loop) | fast_hot total (thermal, loop) | Why it is not kept |
+|---|---|---|---|
+| As built | -111.9 (-112.6, -119.9) | -90.0 (-111.9, -90.1) | |
+| 10 pF at CT (four MIM units of 35 um) | -108.8 (-112.1, -111.5) | -84.2 (-111.0, -84.3) | the tail's share of F fell from 4.1 to 0.35, but the gate resistors' rose from 0.74 to 4.7 and the pair's from 0.63 to 1.5, the frequency fell by 5 MHz and the slope at fast_hot doubled to -15 MHz/V |
+| Amplifier load W = 8 um, L = 16 um | -111.9 (-112.6, -119.7) | -90.4 (-111.9, -90.5) | the amplifier's input noise fell only from 112 to 103 nV/rtHz, while the model's phase margin at Q = 20 and slow_cold fell from 72.1 to 66.0 degrees (model_loop bench) |
+| 110 ohm from VDD to the pair's sources | -107.0 (-112.9, -108.3) | -91.9 (-112.1, -91.9) | the sources and the common mode fall together, so the pair's VSD at the peak does not change; the slope moved to +1.1 MHz/V at tt and -6.3 at fast_hot |
+| 95 ohm under the tail | -112.2 (-114.4, -116.2) | -90.2 (-113.4, -90.2) | the tail's share of F halved (1.9 at tt), but the loop's term sets fast_hot (-7.7 MHz/V) and slow_cold (-96.2 with +4.8 MHz/V); the park level does not follow, so the start took 174 ns and the 90% point 225 ns at slow_cold against 111 and 77 ns in the model bench of the clean-clone CI of 19a0744, and VTAIL regulates 81 mV higher than the precharge sets it |
+
+The slope changes sign across the corners, so the frequency's maximum against swing sits near the regulated swing at tt only. At fast_hot the pair runs in deep triode at the peak (finding 19 of doc/design_review.rst) and the frequency falls with swing. Holding the pair's VSD at the peak equal over the corners needs a gate bias above the centre tap, a change of the core's interface that is not built.
