@@ -14,13 +14,13 @@ Every figure below holds over 1.62 to 1.98 V and -40 to 85 C with a tank Q of 10
 | Swing change, Q = 6 and 20 against Q = 10 | | 0.84 | 5 | % | schematic, extracted aac_detect |
 | Swing sigma over mean, mismatch | | 1.4 | 2 | % | schematic, extracted aac_detect, 30 samples |
 | READY after release of PD | | 1.02 | 2.0 | us | schematic, extracted aac_detect |
-| Overshoot after a 10% ISET step | | 0.26 | 20 | % | schematic, extracted aac_detect |
+| Overshoot after a 10% ISET step | | 0.25 | 20 | % | schematic, extracted aac_detect |
 | Oscillation frequency, reference tank | 250 | 257.2 | 270 | MHz | schematic, extracted aac_detect |
 | Active power, tt | | 1.20 | 3.6 | mW | schematic, extracted aac_detect |
 | Power-down current, VDD and ISET, fast_hot | | 0.011 | 1 | uA | schematic, routed gates of the logic |
-| Phase noise at 100 kHz (stretch, not met) | | -108.6 | -112 | dBc/Hz | model, estimate from .noise |
+| Phase noise at 100 kHz (stretch, not met) | | -111.9 | -112 | dBc/Hz | model, estimate from .noise |
 
-The typical values are from tt (1.8 V, 27 C), except the power-down current, which is stated at fast_hot. The limits are the specification's, and the results are from `signoff run signoff/aac_osc.toml` in `.ci/run` on a clean clone of commit d570f57 (CI, d570f57), as are the other figures of this datasheet unless another run is named. The plots are drawn from the same run by doc/plots.py.
+The typical values are from tt (1.8 V, 27 C), except the power-down current, which is stated at fast_hot. The limits are the specification's, and the results are from `signoff run signoff/aac_osc.toml` in `.ci/run` on a clean clone of commit bffa022 (CI, bffa022), as are the other figures of this datasheet unless another run is named. The plots are drawn from the same run by doc/plots.py.
 
 ## Pins
 
@@ -90,28 +90,38 @@ model/aac_model.py predicts the regulated swing from block benches that the `mod
 | Difference | 0.77% | 0.61% | 0.40% |
 | Detector slope | 0.275 | 0.277 | 0.272 |
 | Loop DC gain | 51.7 dB | 53.1 dB | 49.9 dB |
-| Noise factor F | 16.0 | 21.8 | 13.7 |
-| Phase noise at 100 kHz, estimate | -108.6 dBc/Hz | -108.2 dBc/Hz | -108.9 dBc/Hz |
 
-Swing against tank Q from 4 to 30 and against ISET from -20% to +20% at each corner is in doc/model_sweeps.md (`make model-sweeps`, recorded before the release order, the tank check and the shorter resistor units of this revision, and not rerun since). There the model's swing is flat within 0.3% over Q, while the transistors move by 0.84% between Q = 6 and 20 in CI, d570f57. So the loop's finite gain is not what sets the transistors' change, and the sweeps leave out the change of the core's common mode and ripple with the tail current. An ISET error of 10% moved the model's swing by about 8.5% in those sweeps.
+Swing against tank Q from 4 to 30 and against ISET from -20% to +20% at each corner is in doc/model_sweeps.md (`make model-sweeps`, recorded before the release order, the tank check and the shorter resistor units of this revision, and not rerun since). There the model's swing is flat within 0.3% over Q, while the transistors move by 0.84% between Q = 6 and 20 in CI, bffa022. So the loop's finite gain is not what sets the transistors' change, and the sweeps leave out the change of the core's common mode and ripple with the tail current. An ISET error of 10% moved the model's swing by about 8.5% in those sweeps.
 
 ![Swing against tank Q](swing_vs_q.png)
 
-The phase noise is Leeson's equation with the noise factor F from .noise of the core at its operating point, the pair's and tail's output noise at the tank over that of R_p alone. ngspice's devices make no noise in transient, so the figure is an estimate. It misses the -112 dBc/Hz stretch goal by about 3.5 dB, because F is 14 to 22 against about 7 needed. Most of F comes from the 715 ohm gate resistors, which keep the pair stable through a package, and from the pair's channel noise at the zero-swing operating point, which overstates it for a switching pair.
+The model's start-up envelope does not match the transistors and is not fitted. From the pair's small-signal G_m at the park current it grows at 132 per us at tt against 89 per us on transistors, and it reaches 90% of the final swing 171 ns later than the transistors, which skip the loop's settling from the park swing because the amplifier slews VTAIL past its final level at first.
+
+## Phase noise
+
+The phase noise is an estimate from .noise, because ngspice's devices make no noise in a transient. It has two parts. The thermal part is Leeson's equation with a noise factor F taken at 32 instants through one period of the running oscillator and weighted by the tank's sensitivity at each. The loop's part is the amplitude loop's noise, which moves the swing and so the frequency, through the swing-to-frequency slope K_s that the same blocks give at the regulated swing. README (Phase noise) describes the method.
+
+| Figure at 100 kHz | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Phase noise, total | -111.9 dBc/Hz | -96.2 dBc/Hz | -90.1 dBc/Hz |
+| Thermal part | -112.6 dBc/Hz | -113.6 dBc/Hz | -111.9 dBc/Hz |
+| Loop's part | -119.9 dBc/Hz | -96.3 dBc/Hz | -90.1 dBc/Hz |
+| Noise factor F (tail's share) | 6.59 (4.15) | 6.43 (4.22) | 7.22 (4.16) |
+| Swing-to-frequency slope K_s | +0.28 MHz/V | +4.69 MHz/V | -7.66 MHz/V |
+
+These are model figures from the model bench of CI, bffa022, with schematic blocks and the extracted aac_detect. The stretch goal of -112 dBc/Hz is missed at every corner. At tt the regulated swing sits at the top of frequency against swing, so the loop's part is small and the tail's noise sets the total. At the other corners the swing lies on either slope of that curve, and the loop's part is 17 to 22 dB above the thermal part. A whole-circuit run with a tone at VREF confirms K_s at tt and puts the model's loop part 2.5 dB above the transistors' (doc/injection.md).
 
 ![Phase noise estimate](phase_noise.png)
-
-The model's start-up envelope does not match the transistors and is not fitted. From the pair's small-signal G_m at the park current it grows at 132 per us at tt against 90 per us on transistors, and it reaches 90% of the final swing 171 ns later than the transistors, which skip the loop's settling from the park swing because the amplifier slews VTAIL past its final level at first.
 
 ## The aac_detect layout
 
 ![aac_detect layout](aac_detect_layout.png)
 
-The rectifier and its replica are drawn in common centroid, with the load and setting-string resistors in one interleaved array (README, Layout of aac_detect). The extracted block holds its zero-swing offset within -2.86 to 0.23 mV and its setting level at 0.186 V over the three corners (`signoff run signoff/aac_detect.toml` in CI, d570f57), in 3883 um2.
+The rectifier and its replica are drawn in common centroid, with the load and setting-string resistors in one interleaved array (README, Layout of aac_detect). The extracted block holds its zero-swing offset within -2.86 to 0.23 mV and its setting level at 0.186 V over the three corners (`signoff run signoff/aac_detect.toml` in CI, bffa022), in 3883 um2.
 
 ## Limits of this data
 
-- Phase noise is an estimate from .noise, and it misses the stretch goal of -112 dBc/Hz.
+- Phase noise is an estimate from .noise. It misses the stretch goal of -112 dBc/Hz at every corner, by 22 dB at fast_hot, and it leaves out the pair's own 1/f noise.
 - The model's start-up envelope is not fitted and runs slower than the transistors'.
 - The figures are from schematics with estimated wire loads, except for aac_detect, which is extracted. The other analog blocks, aac_tank among them, are not drawn.
-- At ss with low resistors and capacitors (1.62 V, -40 C), a crossing outside the three sign-off corners, the schematic detector's zero-swing offset was -3.18 mV, beyond the drawn detector's own limit of 3 mV (doc/crossings.md, recorded before this revision's resistor and header changes). The swing rows at slow_cold are met.
+- At ss with low resistors and capacitors (1.62 V, -40 C), a crossing outside the three sign-off corners, the schematic detector's zero-swing offset was -3.13 mV, beyond the drawn detector's own limit of 3 mV (doc/crossings.md, run at d570f57, before the follower header driver of 19a0744 changed). The swing rows at slow_cold are met.
