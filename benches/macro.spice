@@ -7,6 +7,7 @@
 .include ../netlist/aac_cmp.spice
 .include ../netlist/aac_bias.spice
 .include ../netlist/aac_tank.spice
+.include ../netlist/aac_band.spice
 .include ../netlist/ready_qual.spice
 .include ../netlist/aac_osc.spice
 .include tank.spice

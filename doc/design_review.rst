@@ -276,3 +276,73 @@ The tank-present check and the release order above were read before they were bu
      - low
      - None. This is a fault case of the board, which the check exists to flag, and it is not a case of operation.
      - Not covered.
+
+Review of the band-select bank
+------------------------------
+
+The band select adds a block (aac_band), five pins and a power-down mode of the bank, so its plan was reviewed before aac_band was built. One reviewer who had no part in it read the specification and the build plan alone and worked failing cases for about fifteen minutes, by hand and with plain ngspice runs of single devices and of the bank alone (no core, tank or logic). Findings 27 to 31 of the plan's earlier review are in architecture.md and are met by the plan (five bits, mid-supply bias of the off plates, the CT hold in power-down, 0.75 kohm at the bottom of every band, the ripple at the lowest code). The bank is built and judged alone on the band bench so far, and the parts that join it to the macro stay open in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - I
+     - At release CT falls by the pair's VSG (0.76 to 1.11 V), and through the bank's capacitors it drives the plates 0.6 to 0.8 V below VSS, with 2.5 to 2.7 V from an on switch's gate to its plate. The plates recover through 1 Mohm and 2.6 pF, longer than the READY budget.
+     - high
+     - Each plate's bias resistor has an nfet across it, closed by a HOLD input while PD is high and until CT has settled after release, so the step lands on the capacitors while the plates sit at their bias.
+     - The bypass is in aac_band. HOLD from aac_bias and the switch-stress row are not built (band_pins, band_switch_stress in signoff/pending).
+   * - J
+     - At power-down entry with the MSB off, its plate rises to 2.0 to 2.2 V with its gate at VSS as the tank's common mode is pulled up.
+     - medium
+     - The same bypass closes on the rising edge of PD, and the CT pull-up is to be slower than the tank's ring-down.
+     - band_pd (not built).
+   * - K
+     - A code change in power-down charges about 10 pF of plates through the 5 Mohm of the mid-supply divider, about 0.2 ms to settle.
+     - medium
+     - A minimum power-down time after a code change and after power-up is to be stated in the datasheet and judged on band_pd.
+     - band_pd (not built).
+   * - L
+     - With MIM 11% low the 120 nH tank reached only 201.5 MHz at code 31 with 9 um units.
+     - medium
+     - 10 um units. The band bench at the sign-off corners already spans the kit's MIM spread: fast_hot gives the bank of the kit's ll section (2.79 pF at code 31) and slow_cold that of hh (3.63 pF). A plain ngspice run of benches/band.spice with the ll and hh sections gave 191.97 and 179.29 MHz at the bottom, 600.2 and 599.8 MHz at the top, and steps of at most 1.86 and 2.44%.
+     - band_low_bare, band_low_package and the other band rows at every corner (band bench).
+   * - M
+     - A tank's R_p taken at its code-0 frequency tests the low codes at a Q of 13 to 14.5.
+     - medium
+     - R_p is to follow each code's frequency in the startup bench.
+     - band_startup (not built).
+   * - N
+     - Whether 2.2 pF counts the pins, the bank and the pads decides the 550 MHz coverage (541.5 MHz if not).
+     - medium
+     - 3.1 and 2.2 pF are totals at code 0 at tt, and each floating capacitor is cut by the board, the rest of the macro, the bank's 0.162 pF and, with the package, half a pad.
+     - band_high_bare and band_high_package (band bench).
+   * - O
+     - The bank's off capacitance, 0.165 to 0.176 pF, takes 40 to 44% of the 0.4 pF pin budget, and a netlist without junction areas reads 0.134 pF.
+     - medium
+     - The switches carry their junction areas, and the band bench prints bank_c_off_pf. The macro's total (0.128 pF estimated for the rest) is about 0.29 pF.
+     - The band bench's bank_c_off_pf; a pin-capacitance row on the drawn macro is not built.
+   * - P
+     - The kit's resistor lumps its substrate capacitance at the ends, so 1 Mohm of high poly looks far lighter on the tank than it is (89 kohm differential at 260 MHz when split in ten).
+     - low
+     - Each bias resistor is 1 Mohm of xhigh poly, with a sixth of the capacitance, in four pieces, so that the AC run sees its loss (Q of 57 at 200 MHz at code 0 at tt, about 280 kohm differential).
+     - The band bench's Q at code 0.
+   * - Q
+     - Bank Q at 550 MHz with every bit on was 53.7 at ss and 85 C with the MSB at 256 um, leaving 0.3 ohm for its wiring.
+     - low
+     - The switches are 20% wider (MSB 320 um): 67.3 at slow_cold, 72.2 at fast_hot and 76.2 at tt.
+     - band_bank_q at every corner; on the drawn bank later.
+   * - R
+     - A PMOS whose gate is PD conducts while PD is low.
+     - low
+     - The CT pull-up is to be driven by the inverted PD.
+     - band_pins (not built).
+   * - S
+     - The plan named both the band bits and the switch plates B0 to B4.
+     - low
+     - The bits are BAND0 to BAND4 and the plates P and N.
+     - netlist/aac_band.spice.

@@ -99,12 +99,14 @@ def simulate(name, text, env, links=()):
             path.unlink()
         path.symlink_to(target)
     say(f"running {name}")
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    # keep ngspice's notes apart, because they can land inside a printed line
+    with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as notes:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=notes)
     output = (folder / "run.log").read_text(errors="replace")
+    errors = (folder / "run.err").read_text(errors="replace")
     if result.returncode != 0:
         raise ModelError(f"{name}: ngspice exit {result.returncode}, see {folder / 'run.log'}")
-    for line in output.splitlines():
+    for line in (output + "\n" + errors).splitlines():
         if FAILURE.search(line):
             raise ModelError(f"{name}: {line.strip()}")
     return output

@@ -85,6 +85,18 @@ What is not met stands in signoff/pending, which `.ci/run` prints: the stretch p
 
 Both plots were drawn by doc/plots.py (`make plots` after `make test`, which needs matplotlib) from the startup and step runs of CI, bffa022.
 
+## Band select
+
+The macro is to serve tanks from 200 to 550 MHz through four reference tanks (120 nH on 3.1 pF, and 91, 49 and 32 nH on 2.2 pF, totals at code 0 at tt), each trimmed by aac_band, a five-bit binary bank on T1 and T2 (netlist/aac_band.spice). Bit i adds 2^i units of 80 fF differential, each a 10 um MIM on each side of an nfet switch, and code 0 adds the least. The plates of an on bit are biased at VSS and those of an off bit at half the supply through 1 Mohm of xhigh poly, and a HOLD input shorts those resistors while the tank's common mode steps. So far the bank is built as a block and judged alone. It is not yet wired into aac_osc, and the rows that need it there are open in signoff/pending (band_pins and the items after it).
+
+The band bench (`signoff sim signoff/aac_osc.toml band`) runs benches/band.spice, the bank alone in AC at 200 and 550 MHz for each of the 32 codes, and measure/band.py turns each code's capacitance into the reference tanks' frequencies, bare and through the 2 nH, 1 pF package. The rest of the macro is taken as 0.128 pF, and each floating capacitor is fixed at its tt value, so the corners move only the bank.
+
+| Figure | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+BANDTABLE
+
+These are from the band bench of CI, RUNHASH, on the bank's schematic. A planted slip, bit 3 built at half its weight, makes the frequency rise from code 7 to 8, and band_monotonic_bare catches it (tests/faults/circuit_band_weight.patch).
+
 ## Layout of aac_detect
 
 aac_detect is drawn by layout/aac_detect.tcl, a Magic script that places the PDK's devices through `magic::gencell` and wires them with explicit boxes. `make layout` writes build/layout/aac_detect.mag and aac_detect.gds in about a second. The follower, resistor and copy sizes are variables at the top of the script. `signoff run signoff/aac_detect.toml` checks DRC, LVS and extraction, and simulates the extracted block loaded by aac_lpf in benches/detect_offset.spice. The layout of aac_detect in signoff/aac_osc.toml makes every whole-circuit bench use the extracted detector, so netlist/aac_osc.spice no longer holds wire loads for it.

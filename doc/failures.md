@@ -211,3 +211,9 @@ Four attempts at the stretch rows were made. Each was a model bench at tt and fa
 | 95 ohm under the tail | -112.2 (-114.4, -116.2) | -90.2 (-113.4, -90.2) | the tail's share of F halved (1.9 at tt), but the loop's term sets fast_hot (-7.7 MHz/V) and slow_cold (-96.2 with +4.8 MHz/V); the park level does not follow, so the start took 174 ns and the 90% point 225 ns at slow_cold against 111 and 77 ns in the model bench of the clean-clone CI of 19a0744, and VTAIL regulates 81 mV higher than the precharge sets it |
 
 The slope changes sign across the corners, so the frequency's maximum against swing sits near the regulated swing at tt only. At fast_hot the pair runs in deep triode at the peak (finding 19 of doc/design_review.rst) and the frequency falls with swing. Holding the pair's VSD at the peak equal over the corners needs a gate bias above the centre tap, a change of the core's interface that is not built.
+
+## Band-select bank
+
+- The first band bench asked ngspice for two AC points with `ac lin 2`, which gave one. It now runs eight points from 200 to 550 MHz and takes the first and last.
+- At slow_cold ngspice wrote its gmin-stepping notes to stderr in the middle of a printed figure, and the bench lost code 23. The command benches now keep ngspice's stderr in run.err apart from the log they read, and still fail on an error in either.
+- The plan's 9 um capacitor unit left the 120 nH tank at 201.5 MHz at code 31 with the MIM 11% low (the review of the bank, doc/design_review.rst). The unit is 10 um.
