@@ -20,7 +20,7 @@ Every figure below holds over 1.62 to 1.98 V and -40 to 85 C with a tank Q of 10
 | Power-down current, VDD and ISET, fast_hot | | 0.011 | 1 | uA | schematic, routed gates of the logic |
 | Phase noise at 100 kHz (stretch, not met) | | -111.9 | -112 | dBc/Hz | model, estimate from .noise |
 
-The typical values are from tt (1.8 V, 27 C), except the power-down current, which is stated at fast_hot. The limits are the specification's, and the results are from `signoff run signoff/aac_osc.toml` in `.ci/run` on a clean clone of commit bffa022 (CI, bffa022), as are the other figures of this datasheet unless another run is named. The plots are drawn from the same run by doc/plots.py.
+The typical values are from tt (1.8 V, 27 C), except the power-down current, which is stated at fast_hot. The limits are the specification's, and the results are from `signoff run signoff/aac_osc.toml` in `.ci/run` on a clean clone of commit 8fd01b5 (CI, 8fd01b5), as are the other figures of this datasheet unless another run is named. The plots are drawn from the same run by doc/plots.py.
 
 ## Pins
 
@@ -91,7 +91,7 @@ model/aac_model.py predicts the regulated swing from block benches that the `mod
 | Detector slope | 0.275 | 0.277 | 0.272 |
 | Loop DC gain | 51.7 dB | 53.1 dB | 49.9 dB |
 
-Swing against tank Q from 4 to 30 and against ISET from -20% to +20% at each corner is in doc/model_sweeps.md (`make model-sweeps`, recorded before the release order, the tank check and the shorter resistor units of this revision, and not rerun since). There the model's swing is flat within 0.3% over Q, while the transistors move by 0.84% between Q = 6 and 20 in CI, bffa022. So the loop's finite gain is not what sets the transistors' change, and the sweeps leave out the change of the core's common mode and ripple with the tail current. An ISET error of 10% moved the model's swing by about 8.5% in those sweeps.
+Swing against tank Q from 4 to 30 and against ISET from -20% to +20% at each corner is in doc/model_sweeps.md (`make model-sweeps`, recorded before the release order, the tank check and the shorter resistor units of this revision, and not rerun since). There the model's swing is flat within 0.3% over Q, while the transistors move by 0.84% between Q = 6 and 20 in CI, 8fd01b5. So the loop's finite gain is not what sets the transistors' change, and the sweeps leave out the change of the core's common mode and ripple with the tail current. An ISET error of 10% moved the model's swing by about 8.5% in those sweeps.
 
 ![Swing against tank Q](swing_vs_q.png)
 
@@ -109,15 +109,31 @@ The phase noise is an estimate from .noise, because ngspice's devices make no no
 | Noise factor F (tail's share) | 6.59 (4.15) | 6.43 (4.22) | 7.22 (4.16) |
 | Swing-to-frequency slope K_s | +0.28 MHz/V | +4.69 MHz/V | -7.66 MHz/V |
 
-These are model figures from the model bench of CI, bffa022, with schematic blocks and the extracted aac_detect. The stretch goal of -112 dBc/Hz is missed at every corner. At tt the regulated swing sits at the top of frequency against swing, so the loop's part is small and the tail's noise sets the total. At the other corners the swing lies on either slope of that curve, and the loop's part is 17 to 22 dB above the thermal part. A whole-circuit run with a tone at VREF confirms K_s at tt and puts the model's loop part 2.5 dB above the transistors' (doc/injection.md).
+These are model figures from the model bench of CI, 8fd01b5, with schematic blocks and the extracted aac_detect. The stretch goal of -112 dBc/Hz is missed at every corner. At tt the regulated swing sits at the top of frequency against swing, so the loop's part is small and the tail's noise sets the total. At the other corners the swing lies on either slope of that curve, and the loop's part is 17 to 22 dB above the thermal part. A whole-circuit run with a tone at VREF confirms K_s at tt and puts the model's loop part 2.5 dB above the transistors' (doc/injection.md).
 
 ![Phase noise estimate](phase_noise.png)
+
+## Band select
+
+A later revision serves tanks from 200 to 550 MHz with four reference tanks and aac_band, a five-bit bank on T1 and T2 that a static bus BAND[4:0] will set while PD is high. The bank is built and judged alone so far and is not yet part of the macro, so this revision has no BAND pins and every figure above is without it. The band bench gives, for the bank's schematic and the reference tanks (totals at code 0 at tt of 3.1 pF on 120 nH and 2.2 pF on 91, 49 and 32 nH):
+
+| Figure | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Lowest frequency, bare / package | at most 200 MHz | 185.5 / 184.3 MHz | 179.3 / 178.0 MHz | 192.0 / 190.8 MHz |
+| Highest frequency, bare / package | at least 550 MHz | 600.0 / 595.1 MHz | 598.3 / 593.3 MHz | 601.8 / 597.0 MHz |
+| Fewest codes of overlap, bare / package | at least 2 | 12 / 13 | 14 / 15 | 9 / 10 |
+| Largest step, bare / package | at most 3% | 2.14 / 2.27% | 2.42 / 2.56% | 1.88 / 1.99% |
+| Smallest step, bare / package | at least 0.2% | 0.79 / 0.81% | 0.85 / 0.86% | 0.74 / 0.75% |
+| Bank Q at 550 MHz, every bit on | at least 50 | 76.2 | 67.3 | 72.2 |
+| Bank at code 0 and code 31 |  | 0.162 and 3.19 pF | 0.174 and 3.63 pF | 0.149 and 2.79 pF |
+
+These are from the band bench of CI, 8fd01b5. The rest of the macro is counted as 0.128 pF across the pins, an estimate from the frequency at tt.
 
 ## The aac_detect layout
 
 ![aac_detect layout](aac_detect_layout.png)
 
-The rectifier and its replica are drawn in common centroid, with the load and setting-string resistors in one interleaved array (README, Layout of aac_detect). The extracted block holds its zero-swing offset within -2.86 to 0.23 mV and its setting level at 0.186 V over the three corners (`signoff run signoff/aac_detect.toml` in CI, bffa022), in 3883 um2.
+The rectifier and its replica are drawn in common centroid, with the load and setting-string resistors in one interleaved array (README, Layout of aac_detect). The extracted block holds its zero-swing offset within -2.86 to 0.23 mV and its setting level at 0.186 V over the three corners (`signoff run signoff/aac_detect.toml` in CI, 8fd01b5), in 3883 um2.
 
 ## Limits of this data
 
