@@ -295,7 +295,7 @@ The band select adds a block (aac_band), five pins and a power-down mode of the 
      - At release CT falls by the pair's VSG (0.76 to 1.11 V), and through the bank's capacitors it drives the plates 0.6 to 0.8 V below VSS, with 2.5 to 2.7 V from an on switch's gate to its plate. The plates recover through 1 Mohm and 2.6 pF, longer than the READY budget.
      - high
      - Each plate's bias resistor has an nfet across it, closed by a HOLD input while PD is high and until CT has settled after release, so the step lands on the capacitors while the plates sit at their bias.
-     - The bypass is in aac_band. HOLD from aac_bias and the switch-stress row are not built (band_pins, band_switch_stress in signoff/pending).
+     - The bypass is in aac_band. HOLD from aac_bias and the switch-stress row are not built (band_pins, band_switch_stress in signoff/pending). With HOLD closed a bit's two plates meet at its bias driver through the two bypass switches. A plain ngspice run of benches/band.spice with HOLD high gave a Q of 1.3 at 200 MHz at code 0, about 6 kohm across the tank, so HOLD must open as soon as CT has come down, before the swing grows (band_pins). A driver for each plate would not help, because any low-impedance hold of a plate puts its capacitor and the hold's resistance across the tank.
    * - J
      - At power-down entry with the MSB off, its plate rises to 2.0 to 2.2 V with its gate at VSS as the tank's common mode is pulled up.
      - medium
