@@ -64,7 +64,7 @@ XRM7 M6 M7 VSS sky130_fd_pr__res_xhigh_po_0p35 l=339 $ 2.5 Mohm
 XRM8 M7 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=339 $ 2.5 Mohm
 XCM VMID VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ about 1.9 pF against the plates' kicks
 
-* bit 0, 80 fF differential
+* bit 0, about 0.1 pF differential
 XD0 BAND0 G0 S0 VMID VDD VSS band_drive
 XC0P T1 P0 VSS band_cap1
 XC0N N0 T2 VSS band_cap1
@@ -74,7 +74,7 @@ XR0N N0 S0 VSS band_bias
 XB0P P0 HOLD S0 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorts the bias resistor while the tank's common mode steps
 XB0N N0 HOLD S0 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XB0P
 
-* bit 1, 160 fF differential
+* bit 1, about 0.2 pF differential
 XD1 BAND1 G1 S1 VMID VDD VSS band_drive
 XC1P T1 P1 VSS band_cap2
 XC1N N1 T2 VSS band_cap2
@@ -84,7 +84,7 @@ XR1N N1 S1 VSS band_bias
 XB1P P1 HOLD S1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as bit 0
 XB1N N1 HOLD S1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* bit 2, 320 fF differential
+* bit 2, about 0.4 pF differential
 XD2 BAND2 G2 S2 VMID VDD VSS band_drive
 XC2P T1 P2 VSS band_cap4
 XC2N N2 T2 VSS band_cap4
@@ -94,7 +94,7 @@ XR2N N2 S2 VSS band_bias
 XB2P P2 HOLD S2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as bit 0
 XB2N N2 HOLD S2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* bit 3, 640 fF differential
+* bit 3, about 0.8 pF differential
 XD3 BAND3 G3 S3 VMID VDD VSS band_drive
 XC3P T1 P3 VSS band_cap8
 XC3N N3 T2 VSS band_cap8
@@ -104,7 +104,7 @@ XR3N N3 S3 VSS band_bias
 XB3P P3 HOLD S3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as bit 0
 XB3N N3 HOLD S3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* bit 4, 1.28 pF differential
+* bit 4, about 1.6 pF differential
 XD4 BAND4 G4 S4 VMID VDD VSS band_drive
 XC4P T1 P4 VSS band_cap16
 XC4N N4 T2 VSS band_cap16

@@ -87,7 +87,7 @@ Both plots were drawn by doc/plots.py (`make plots` after `make test`, which nee
 
 ## Band select
 
-The macro is to serve tanks from 200 to 550 MHz through four reference tanks (120 nH on 3.1 pF, and 91, 49 and 32 nH on 2.2 pF, totals at code 0 at tt), each trimmed by aac_band, a five-bit binary bank on T1 and T2 (netlist/aac_band.spice). Bit i adds 2^i units of 80 fF differential, each a 10 um MIM on each side of an nfet switch, and code 0 adds the least. The plates of an on bit are biased at VSS and those of an off bit at half the supply through 1 Mohm of xhigh poly, and a HOLD input shorts those resistors while the tank's common mode steps. So far the bank is built as a block and judged alone. It is not yet wired into aac_osc, and the rows that need it there are open in signoff/pending (band_pins and the items after it).
+The macro is to serve tanks from 200 to 550 MHz through four reference tanks (120 nH on 3.1 pF, and 91, 49 and 32 nH on 2.2 pF, totals at code 0 at tt), each trimmed by aac_band, a five-bit binary bank on T1 and T2 (netlist/aac_band.spice). Bit i adds 2^i units of about 0.1 pF differential, each a 10 um MIM on each side of an nfet switch, and code 0 adds the least. The plates of an on bit are biased at VSS and those of an off bit at half the supply through 1 Mohm of xhigh poly, and a HOLD input shorts those resistors while the tank's common mode steps. So far the bank is built as a block and judged alone. It is not yet wired into aac_osc, and the rows that need it there are open in signoff/pending (band_pins and the items after it).
 
 The band bench (`signoff sim signoff/aac_osc.toml band`) runs benches/band.spice, the bank alone in AC at 200 and 550 MHz for each of the 32 codes, and measure/band.py turns each code's capacitance into the reference tanks' frequencies, bare and through the 2 nH, 1 pF package. The rest of the macro is taken as 0.128 pF, and each floating capacitor is fixed at its tt value, so the corners move only the bank.
 
