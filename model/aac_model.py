@@ -50,23 +50,26 @@ def signal_power(swing, rp):
 
 # Detector and loop
 
-def interpolate(x, xs, ys, name="value"):
-    """Linear interpolation inside the sampled range only."""
+def samples(x, xs, ys, name):
+    """Checked samples of y against increasing x, with x inside their range."""
     xs = increasing(f"{name} abscissa", xs)
     ys = checked(name, ys, xs.size)
     if ys.size != xs.size:
         raise ModelError(f"{name}: {ys.size} values for {xs.size} points")
     if not xs[0] <= x <= xs[-1]:
         raise ModelError(f"{name}: {x:.4g} outside {xs[0]:.4g} to {xs[-1]:.4g}")
+    return xs, ys
+
+
+def interpolate(x, xs, ys, name="value"):
+    """Linear interpolation inside the sampled range only."""
+    xs, ys = samples(x, xs, ys, name)
     return float(np.interp(x, xs, ys))
 
 
 def local_slope(x, xs, ys, name="value"):
     """Slope of the sampled segment that holds x."""
-    xs = increasing(f"{name} abscissa", xs)
-    ys = checked(name, ys, xs.size)
-    if not xs[0] <= x <= xs[-1]:
-        raise ModelError(f"{name}: {x:.4g} outside {xs[0]:.4g} to {xs[-1]:.4g}")
+    xs, ys = samples(x, xs, ys, name)
     i = min(max(int(np.searchsorted(xs, x)) - 1, 0), xs.size - 2)
     return float((ys[i + 1] - ys[i]) / (xs[i + 1] - xs[i]))
 
@@ -347,12 +350,7 @@ def local_derivative(x, xs, ys, span, name="value"):
     where the slope of one segment or a chord across a step says little about the
     slope at x itself.
     """
-    xs = increasing(f"{name} abscissa", xs)
-    ys = checked(name, ys, xs.size)
-    if ys.size != xs.size:
-        raise ModelError(f"{name}: {ys.size} values for {xs.size} points")
-    if not xs[0] <= x <= xs[-1]:
-        raise ModelError(f"{name}: {x:.4g} outside {xs[0]:.4g} to {xs[-1]:.4g}")
+    xs, ys = samples(x, xs, ys, name)
     near = np.abs(xs - x) <= span
     if np.count_nonzero(near) < 3:
         raise ModelError(f"{name}: fewer than 3 samples within {span:.3g} of {x:.4g}")

@@ -1,7 +1,6 @@
 """aac_osc model loop bench"""
 
 import math
-import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np

@@ -73,6 +73,7 @@ XCHN2 COMPA OPEN COMPC VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.2
 XCHN3 COMPC TOK VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XCOP COMP COMPN VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XCON COMP COMPN VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2
+XCCP COMP VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ about 50 fF, the falling COMPN kicked the lightly loaded COMP 134 mV below VSS through the driver's Cgd at fast_hot
 
 * centre tap held at VDD through the precharge
 * The precharge kicks the floating tank through the tail and switch capacitances, so it is held at the supply.
@@ -97,6 +98,7 @@ XOPP1 OPENA PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd
 XOPP2 OPEN OPENB OPENA VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XOPN1 OPEN PD VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2
 XOPN2 OPEN OPENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2
+XCOPN OPEN VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ about 50 fF, holds the latch node within 15 mV of VDD against the gating stack's edges, which lifted it 31 mV above VDD at fast_hot
 XOBP1 OPENBA CS VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XOBP2 OPENB OPEN OPENBA VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XOBN1 OPENB CS VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2

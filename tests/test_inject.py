@@ -78,13 +78,15 @@ def test_swing_and_tail_tones():
     figures = inject.measure(fm_table(30e3, 3e-3, swing_tone_v=10e-3, vtail_v=4e-3))
     assert figures["inject_swing_tone_mv"] == pytest.approx(10, rel=0.02)
     assert figures["inject_slope_mhz_per_v"] == pytest.approx(3.0, rel=0.02)
-    falling = inject.measure(fm_table(30e3, 3e-3, freq_phase_deg=180, swing_tone_v=10e-3))
-    assert falling["inject_slope_mhz_per_v"] == pytest.approx(-3.0, rel=0.02)
     assert figures["inject_swing_phase_deg"] == pytest.approx(0, abs=2)
     assert figures["inject_vtail_mv"] == pytest.approx(4, rel=0.01)
     assert figures["inject_vtail_phase_deg"] == pytest.approx(90, abs=1)
     assert figures["inject_vdet_mv"] == pytest.approx(3, rel=0.01)
     assert figures["inject_swing_drift_mv"] == pytest.approx(0, abs=0.1)
+
+    # frequency falling as the swing rises
+    falling = inject.measure(fm_table(30e3, 3e-3, freq_phase_deg=180, swing_tone_v=10e-3))
+    assert falling["inject_slope_mhz_per_v"] == pytest.approx(-3.0, rel=0.02)
 
 
 def test_second_harmonic_stays_out():

@@ -129,24 +129,24 @@ def test_frozen_log_groups_and_totals():
     assert shares["pair"] == pytest.approx(2.25)
 
 
-def test_frozen_log_missing_or_garbled_fails():
-    text = (CASES / "pnoise_frozen.log").read_text()
+GARBLED = [
+    ("an instant short", lambda text: text, 3),
+    ("a garbled number", lambda text: text.replace("onoise_spectrum = 5.000000e-08", "onoise_spectrum = 5.0000x0e-08"), 2),
+    ("a total missing", lambda text: text.replace("onoise_spectrum = 1.000000e-09\n", ""), 2),
+    ("an analysis out of range", lambda text: text.replace("analysis = 6\n", "analysis = 7\n"), 2),
+    ("an analysis missing", lambda text: text.replace("analysis = 5\n", "analysis = 6\n"), 2),
+    ("generators off their total", lambda text: text.replace("xcore.xmt.msky130_fd_pr__nfet_01v8 = 4.0",
+                                                             "xcore.xmt.msky130_fd_pr__nfet_01v8 = 8.0"), 2),
+    ("a generator of no group", lambda text: text.replace("xcore.xm1.", "xother.xm1."), 2),
+    ("an empty log", lambda text: "", 2),
+]
+
+
+@pytest.mark.parametrize("case, change, count", GARBLED, ids=[case for case, _, _ in GARBLED])
+def test_frozen_log_missing_or_garbled_fails(case, change, count):
+    print(f"frozen-run log with {case}")
     with pytest.raises(ModelError):
-        pnoise.read_noise(text, count=3)
-    with pytest.raises(ModelError):
-        pnoise.read_noise(text.replace("onoise_spectrum = 5.000000e-08", "onoise_spectrum = 5.0000x0e-08"), count=2)
-    with pytest.raises(ModelError):
-        pnoise.read_noise(text.replace("onoise_spectrum = 1.000000e-09\n", ""), count=2)
-    with pytest.raises(ModelError):
-        pnoise.read_noise(text.replace("analysis = 6\n", "analysis = 7\n"), count=2)
-    with pytest.raises(ModelError):
-        pnoise.read_noise(text.replace("analysis = 5\n", "analysis = 6\n"), count=2)
-    with pytest.raises(ModelError):
-        pnoise.read_noise(text.replace("xcore.xmt.msky130_fd_pr__nfet_01v8 = 4.0", "xcore.xmt.msky130_fd_pr__nfet_01v8 = 8.0"), count=2)
-    with pytest.raises(ModelError):
-        pnoise.read_noise(text.replace("xcore.xm1.", "xother.xm1."), count=2)
-    with pytest.raises(ModelError):
-        pnoise.read_noise("", count=2)
+        pnoise.read_noise(change((CASES / "pnoise_frozen.log").read_text()), count=count)
 
 
 def test_instants_start_at_a_rising_crossing():

@@ -77,6 +77,7 @@ What is not met stands in signoff/pending, which `.ci/run` prints: the stretch p
 | Model swing against the transistors | at most 5% | 0.77% | tt | model against schematic, extracted aac_detect | CI, 8fd01b5 |
 | Phase noise at 100 kHz (stretch, not met) | at most -112 dBc/Hz | -111.9 dBc/Hz | tt | model, estimate from .noise | CI, 8fd01b5 |
 | Phase noise at 100 kHz, every corner (own stretch row, not met) | at most -112 dBc/Hz | -90.1 dBc/Hz | fast_hot | model, estimate from .noise | CI, 8fd01b5 |
+| Band coverage over the four reference tanks, bank alone (own rows) | 200 to 550 MHz, steps of at most 3% | 192.0 to 593.3 MHz, steps of 2.56% at most | fast_hot bottom, slow_cold top and step, with the package | schematic of aac_band, tanks computed | CI, 8fd01b5 |
 | Detector zero-swing offset | -3 to 3 mV | -2.86 mV | slow_cold | extracted aac_detect | CI, 8fd01b5 |
 
 ![Start-up at tt](doc/startup_tt.png)

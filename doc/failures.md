@@ -212,8 +212,21 @@ Four attempts at the stretch rows were made. Each was a model bench at tt and fa
 
 The slope changes sign across the corners, so the frequency's maximum against swing sits near the regulated swing at tt only. At fast_hot the pair runs in deep triode at the peak (finding 19 of doc/design_review.rst) and the frequency falls with swing. Holding the pair's VSD at the peak equal over the corners needs a gate bias above the centre tap, a change of the core's interface that is not built.
 
+## CI time
+
+The clean-clone CI of 19a0744 took 1236 s, past the 20 minutes aimed for, while other runs shared the machine. Nearly all of it is the sign-off, whose runs keep the 8 cores full, and the serial steps around it. In the clean-clone CI of 9d6d225 these were the flow (66 s), pytest (63 s) and the planted faults (177 s), where the model_loop fault ran its two tank cases one after the other. pytest now runs beside the sign-off, and model_loop runs its two tanks side by side. The clean-clone CI of bffa022 then took 1142 s, and of 863140e 1119 s.
+
+## Tone injection
+
+The first lock-in of measure/inject.py fitted a straight-line drift beside the tone. Over whole periods that term took up the strong 200 kHz component of the frequency, which the turning point of frequency against swing makes, and passed part of it into the tone (3.11 kHz in place of 3.09 kHz, and 0.3 kHz in an empty 50 kHz bin). The fit now has an offset and no drift term, and a test with a 200 kHz component fails the old fit.
+
 ## Band-select bank
 
 - The first band bench asked ngspice for two AC points with `ac lin 2`, which gave one. It now runs eight points from 200 to 550 MHz and takes the first and last.
 - At slow_cold ngspice wrote its gmin-stepping notes to stderr in the middle of a printed figure, and the bench lost code 23. The command benches now keep ngspice's stderr in run.err apart from the log they read, and still fail on an error in either.
 - The plan's 9 um capacitor unit left the 120 nH tank at 201.5 MHz at code 31 with the MIM 11% low (the review of the bank, doc/design_review.rst). The unit is 10 um.
+
+## COMP and OPEN edge kicks
+
+A look at the inner nodes of a release at fast_hot (the startup deck of the clean-clone CI of 863140e, run in plain ngspice with VDET, VREF, V90, DHOLD, OPEN and the setting lines saved) showed the pins, CT, VTAIL and the references where they belong, but two kicks on logic nodes of aac_bias. As COMP rose at 367 ns, the falling COMPN pulled COMP 134 mV below VSS through its driver's Cgd for about 0.2 ns, because COMP carries only about 3 fF of wire and the qualifier's input. In the same edge the latch node OPEN rose to 31 mV above VDD, and at release it fell to 106 mV below VSS as the latch set. No row judges these nodes. About 50 fF of MIM on each of COMP and OPEN now holds COMP within 27 mV of VSS and OPEN between 54 mV below VSS and 15 mV above VDD in the same run, with OPEN 1.4 ns and COMP 1.4 ns later and READY at the same clock edge (1045 ns).
+
