@@ -52,39 +52,39 @@ The tank's floating capacitor must be chosen so that it, the board capacitance a
 
 ## Results
 
-The datasheet, doc/datasheet.md, is the user guide. doc/datasheet_table.md lists every row of both configurations with its limit, worst result, corner and source, written by doc/datasheet_table.py from the figures of one whole sign-off. That sign-off is `.ci/run` on a clean clone of commit 8fd01b5 with an empty HOME (CI, 8fd01b5 below), which took 1121 s on 8 cores and gave SIGNOFF PASS for aac_detect and SIGNOFF PASS for aac_osc. The whole-circuit benches simulate the extracted aac_detect and the schematics of the other blocks with estimated wire loads. The pd bench simulates the routed gate netlist of the logic (build/ready_qual.cdl, written by `make flow`) with CLK running, and the other whole-circuit benches its d_cosim view.
+The datasheet, doc/datasheet.md, is the user guide. doc/datasheet_table.md lists every row of both configurations with its limit, worst result, corner and source, written by doc/datasheet_table.py from the figures of one whole sign-off. That sign-off is `.ci/run` on a clean clone of commit daecba6 with an empty HOME (CI, daecba6 below), which took 1021 s on 8 cores and gave SIGNOFF PASS for aac_detect and SIGNOFF PASS for aac_osc. The whole-circuit benches simulate the extracted aac_detect and the schematics of the other blocks with estimated wire loads. The pd bench simulates the routed gate netlist of the logic (build/ready_qual.cdl, written by `make flow`) with CLK running, and the other whole-circuit benches its d_cosim view.
 
 What is not met stands in signoff/pending, which `.ci/run` prints: the stretch phase-noise rows (missed by 0.1 dB at tt and by 22 dB at fast_hot), the detector's offset at one crossing outside the sign-off corners (doc/crossings.md), a gate-to-drain stress of the follower headers at release that no row judges yet (doc/failures.md), and the parts of the band select that are not built yet.
 
 | Figure | Limit | Worst result | Where | Source | Run |
 |---|---|---|---|---|---|
-| Swing, Q = 10 | 0.70 to 0.90 V | 0.786 to 0.836 V | slow_cold, fast_hot | schematic, extracted aac_detect | CI, 8fd01b5 |
-| Swing over every corner, Q 6 to 20, host case and package (own rows) | 0.733 to 0.867 V | 0.782 to 0.838 V | slow_cold Q = 6, fast_hot package 1 | schematic, extracted aac_detect | CI, 8fd01b5 |
-| Swing change over Q = 6 and 20, tt | at most 5% | 0.84% | tt | schematic, extracted aac_detect | CI, 8fd01b5 |
-| Swing sigma over mean, 30 samples | at most 2% | 1.40% | tt | schematic, extracted aac_detect | CI, 8fd01b5 |
-| READY after release | at most 2 us | 1.12 us | slow_cold | schematic, extracted aac_detect | CI, 8fd01b5 |
-| READY in the other host cases (own row) | at most 2 us | 1.28 us | slow_cold, ISET restarted | schematic, extracted aac_detect | CI, 8fd01b5 |
-| READY with no tank, CT open or T1 open (own row) | never | never | every corner | schematic, extracted aac_detect | CI, 8fd01b5 |
-| Largest device voltage over the supply (own rows) | at most 20 mV | 15.4 mV | slow_cold, PD pulse | schematic, extracted aac_detect | CI, 8fd01b5 |
-| Pins above VDD (own rows) | at most 300 mV | 7.1 mV | fast_hot, Q = 20, PD pulse | schematic, extracted aac_detect | CI, 8fd01b5 |
-| Overshoot after a 10% ISET step | at most 20% | 0.41% | fast_hot | schematic, extracted aac_detect | CI, 8fd01b5 |
-| Phase margin, Q = 20 (own row) | at least 60 degrees | 68.1 degrees | slow_cold | schematic | CI, 8fd01b5 |
-| Model's phase margin, Q = 20 (own row) | at least 60 degrees | 72.1 degrees | slow_cold | model | CI, 8fd01b5 |
-| VTAIL within 50 ns of the core switch closing (own row) | at most 40 mV | 27.6 mV | slow_cold | schematic | CI, 8fd01b5 |
-| Frequency | 250 to 270 MHz | 253.5 MHz (251.1 MHz through a package) | fast_hot | schematic, extracted aac_detect | CI, 8fd01b5 |
-| Power-down current, VDD and ISET | at most 1 uA | 0.011 uA | fast_hot | schematic, routed gates of the logic | CI, 8fd01b5 |
-| Active power | at most 3.6 mW | 1.20 mW | tt | schematic, extracted aac_detect | CI, 8fd01b5 |
-| Model swing against the transistors | at most 5% | 0.77% | tt | model against schematic, extracted aac_detect | CI, 8fd01b5 |
-| Phase noise at 100 kHz (stretch, not met) | at most -112 dBc/Hz | -111.9 dBc/Hz | tt | model, estimate from .noise | CI, 8fd01b5 |
-| Phase noise at 100 kHz, every corner (own stretch row, not met) | at most -112 dBc/Hz | -90.1 dBc/Hz | fast_hot | model, estimate from .noise | CI, 8fd01b5 |
-| Band coverage over the four reference tanks, bank alone (own rows) | 200 to 550 MHz, steps of at most 3% | 192.0 to 593.3 MHz, steps of 2.56% at most | fast_hot bottom, slow_cold top and step, with the package | schematic of aac_band, tanks computed | CI, 8fd01b5 |
-| Detector zero-swing offset | -3 to 3 mV | -2.86 mV | slow_cold | extracted aac_detect | CI, 8fd01b5 |
+| Swing, Q = 10 | 0.70 to 0.90 V | 0.786 to 0.836 V | slow_cold, fast_hot | schematic, extracted aac_detect | CI, daecba6 |
+| Swing over every corner, Q 6 to 20, host case and package (own rows) | 0.733 to 0.867 V | 0.782 to 0.838 V | slow_cold Q = 6, fast_hot package 1 | schematic, extracted aac_detect | CI, daecba6 |
+| Swing change over Q = 6 and 20, tt | at most 5% | 0.84% | tt | schematic, extracted aac_detect | CI, daecba6 |
+| Swing sigma over mean, 30 samples | at most 2% | 1.40% | tt | schematic, extracted aac_detect | CI, daecba6 |
+| READY after release | at most 2 us | 1.12 us | slow_cold | schematic, extracted aac_detect | CI, daecba6 |
+| READY in the other host cases (own row) | at most 2 us | 1.28 us | slow_cold, ISET restarted | schematic, extracted aac_detect | CI, daecba6 |
+| READY with no tank, CT open or T1 open (own row) | never | never | every corner | schematic, extracted aac_detect | CI, daecba6 |
+| Largest device voltage over the supply (own rows) | at most 20 mV | 15.4 mV | slow_cold, Q = 6 | schematic, extracted aac_detect | CI, daecba6 |
+| Pins above VDD (own rows) | at most 300 mV | 6.9 mV | fast_hot, Q = 20, PD pulse | schematic, extracted aac_detect | CI, daecba6 |
+| Overshoot after a 10% ISET step | at most 20% | 0.44% | fast_hot | schematic, extracted aac_detect | CI, daecba6 |
+| Phase margin, Q = 20 (own row) | at least 60 degrees | 68.1 degrees | slow_cold | schematic | CI, daecba6 |
+| Model's phase margin, Q = 20 (own row) | at least 60 degrees | 72.1 degrees | slow_cold | model | CI, daecba6 |
+| VTAIL within 50 ns of the core switch closing (own row) | at most 40 mV | 27.8 mV | slow_cold | schematic | CI, daecba6 |
+| Frequency | 250 to 270 MHz | 253.5 MHz (251.1 MHz through a package) | fast_hot | schematic, extracted aac_detect | CI, daecba6 |
+| Power-down current, VDD and ISET | at most 1 uA | 0.011 uA | fast_hot | schematic, routed gates of the logic | CI, daecba6 |
+| Active power | at most 3.6 mW | 1.20 mW | tt | schematic, extracted aac_detect | CI, daecba6 |
+| Model swing against the transistors | at most 5% | 0.77% | tt | model against schematic, extracted aac_detect | CI, daecba6 |
+| Phase noise at 100 kHz (stretch, not met) | at most -112 dBc/Hz | -111.9 dBc/Hz | tt | model, estimate from .noise | CI, daecba6 |
+| Phase noise at 100 kHz, every corner (own stretch row, not met) | at most -112 dBc/Hz | -90.1 dBc/Hz | fast_hot | model, estimate from .noise | CI, daecba6 |
+| Band coverage over the four reference tanks, bank alone (own rows) | 200 to 550 MHz, steps of at most 3% | 192.0 to 593.3 MHz, steps of 2.56% at most | fast_hot bottom, slow_cold top and step, with the package | schematic of aac_band, tanks computed | CI, daecba6 |
+| Detector zero-swing offset | -3 to 3 mV | -2.86 mV | slow_cold | extracted aac_detect | CI, daecba6 |
 
 ![Start-up at tt](doc/startup_tt.png)
 
 ![Envelope after ISET steps](doc/step_envelope.png)
 
-Both plots were drawn by doc/plots.py (`make plots` after `make test`, which needs matplotlib) from the startup and step runs of CI, 8fd01b5.
+Both plots were drawn by doc/plots.py (`make plots` after `make test`, which needs matplotlib) from the startup and step runs of CI, daecba6.
 
 ## Band select
 
@@ -102,7 +102,7 @@ The band bench (`signoff sim signoff/aac_osc.toml band`) runs benches/band.spice
 | Bank Q at 550 MHz, every bit on | at least 50 | 76.2 | 67.3 | 72.2 |
 | Bank at code 0 and code 31 |  | 0.162 and 3.19 pF | 0.174 and 3.63 pF | 0.149 and 2.79 pF |
 
-These are from the band bench of CI, 8fd01b5, on the bank's schematic. A planted slip, bit 3 built at half its weight, makes the frequency rise from code 7 to 8, and band_monotonic_bare catches it (tests/faults/circuit_band_weight.patch).
+These are from the band bench of CI, daecba6, on the bank's schematic. A planted slip, bit 3 built at half its weight, makes the frequency rise from code 7 to 8, and band_monotonic_bare catches it (tests/faults/circuit_band_weight.patch).
 
 ## Layout of aac_detect
 
@@ -132,7 +132,7 @@ Every port is labelled on metal in the top cell, and so is REPS, which the offse
 
 The detector's own rows hold on the extracted block at every corner (`signoff run signoff/aac_detect.toml`). The bench sets T1, T2 and CT from a PMOS diode at the pair's current density, which gives the zero-swing common mode of the core at each corner, and takes ISRC and ISNK from the diodes of aac_bias fed from a reference across the kit resistor.
 
-Their worst results are in doc/datasheet_table.md. The offset at slow_cold (-2.86 mV, CI, 8fd01b5) is the closest to its limit. At slow_cold REPS sits near 0.13 V, so the sink copy XMSNK works with far less drain voltage than its diode and takes less than the source copy gives, and the difference flows in the replica load. The resistor units are 6.9 um long, which sets VREF - REPS at 0.186 V and centres the swing in its window over the corners. The follower headers are W = 8 um and L = 0.18 um, because at L = 0.15 um they leaked about 0.15 uA each at fast_hot.
+Their worst results are in doc/datasheet_table.md. The offset at slow_cold (-2.86 mV, CI, daecba6) is the closest to its limit. At slow_cold REPS sits near 0.13 V, so the sink copy XMSNK works with far less drain voltage than its diode and takes less than the source copy gives, and the difference flows in the replica load. The resistor units are 6.9 um long, which sets VREF - REPS at 0.186 V and centres the swing in its window over the corners. The follower headers are W = 8 um and L = 0.18 um, because at L = 0.15 um they leaked about 0.15 uA each at fast_hot.
 
 ## Using it
 
@@ -145,20 +145,20 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus
 | `make test` | runs the project's own tests, then `signoff run` whole on each configuration in signoff/ |
 | `signoff sim signoff/aac_osc.toml BENCH --corner tt,slow_cold,fast_hot` | runs one bench at the named corners |
 
-`make test` builds the logic, the drawn detector and the routed gate netlist first. To run the project's own tests alone, run `make logic layout flow` once, because tests/test_gate_netlist.py reads build/ready_qual.cdl, and then `python3 -m pytest -q tests`. pytest runs beside the sign-off, and its output follows the verdicts. `.ci/run` took 1121 s on 8 cores in CI, 8fd01b5. A whole sign-off of aac_osc runs 36 startup, 6 step, 30 mismatch, 9 notank, 4 loop, 3 precharge, 3 model, 3 model_loop, 3 band, one qsweep, one pd, one logic and one flow run. The wall time of each run in that sign-off, with 8 runs and pytest sharing the 8 cores, is below.
+`make test` builds the logic, the drawn detector and the routed gate netlist first. To run the project's own tests alone, run `make logic layout flow` once, because tests/test_gate_netlist.py reads build/ready_qual.cdl, and then `python3 -m pytest -q tests`. pytest runs beside the sign-off, and its output follows the verdicts. `.ci/run` took 1021 s on 8 cores in CI, daecba6. A whole sign-off of aac_osc runs 36 startup, 6 step, 30 mismatch, 9 notank, 4 loop, 3 precharge, 3 model, 3 model_loop, 3 band, one qsweep, one pd, one logic and one flow run. The wall time of each run in that sign-off, with 8 runs and pytest sharing the 8 cores, is below.
 
 | Bench | Simulated | Wall time of one run |
 |---|---|---|
-| startup | 2.5 us (3.5 us with the PD pulse) | 92 s on average, 130 s at most |
-| step | 3 us | 90 s on average, 107 s at most |
-| qsweep | 1.4 us, three analog cores | 148 s |
-| mismatch | 1.5 us | 46 s on average, 58 s at most |
+| startup | 2.5 us (3.5 us with the PD pulse) | 81 s on average, 101 s at most |
+| step | 3 us | 91 s on average, 100 s at most |
+| qsweep | 1.4 us, three analog cores | 156 s |
+| mismatch | 1.5 us | 45 s on average, 58 s at most |
 | notank | 2.1 us | 18 s |
-| loop | 1.3 us and an AC sweep | 57 s on average, 65 s at most |
-| pd | 1.5 us, gate netlist of the logic | 85 s |
-| precharge | 1 ms of power-down, then the release | 64 s |
-| model | block benches, one 1.5 us whole-circuit run, four 200 ns runs of the blocks on the tank and the frozen-state noise runs | 350 s on average, 354 s at most |
-| model_loop | core, detector and amplifier block runs at Q = 10 and 20, side by side | 62 s |
+| loop | 1.3 us and an AC sweep | 47 s on average, 55 s at most |
+| pd | 1.5 us, gate netlist of the logic | 92 s |
+| precharge | 1 ms of power-down, then the release | 55 s |
+| model | block benches, one 1.5 us whole-circuit run, four 200 ns runs of the blocks on the tank and the frozen-state noise runs | 298 s on average, 301 s at most |
+| model_loop | core, detector and amplifier block runs at Q = 10 and 20, side by side | 61 s |
 | band | the bank alone in AC at 32 codes | 2 s |
 
 The whole-circuit transients (startup, step, qsweep, mismatch, pd_pulse, loop and the model's model_osc.spice) integrate with the trapezoidal rule and steps of at most 60 ps, which each deck sets over the configuration's gear. Against gear at 20 ps this lowers the frequency by 0.04% (0.11 MHz at tt) and moves the swing by less than 0.02%, at about a third of the Newton iterations. Measured alone on one thread at cd8471a, which differs from d570f57 only in the zero resistor of aac_amp (ngspice's rusage, which each startup log prints), a start-up run of the specification's case takes 47 s of CPU, and the longest case, slow_cold with the PD pulse, 65 s. swing_v, tank_swing_v and peak_diff_v come from parabolas through the samples around each half-cycle peak, so they do not depend on where the steps fall.
@@ -173,7 +173,7 @@ The model bench (`signoff sim signoff/aac_osc.toml model`) runs model/bench.py. 
 | slow_cold | 0.7807 | 0.7855 | 0.61 | 53.1 |
 | fast_hot | 0.8324 | 0.8357 | 0.40 | 49.9 |
 
-These come from the model bench of CI, 8fd01b5 (model against the whole circuit with schematic blocks and the extracted aac_detect).
+These come from the model bench of CI, daecba6 (model against the whole circuit with schematic blocks and the extracted aac_detect).
 
 ### Phase noise
 
@@ -189,11 +189,11 @@ The loop's term is frequency noise. The amplitude loop follows noise at the comp
 | slow_cold | -96.2 | -113.6 | -96.3 | 6.43 | 4.22, 0.45, 0.69 | +4.69 | 128 | 88, 68, 48, 41 |
 | fast_hot | -90.1 | -111.9 | -90.1 | 7.22 | 4.16, 0.97, 1.02 | -7.66 | 158 | 134, 61, 43, 38 |
 
-These are model figures at 100 kHz from the model bench of CI, 8fd01b5, with schematic blocks and the extracted aac_detect. The stretch rows are missed at every corner, by 0.1 dB at tt and by 22 dB at fast_hot (signoff/pending). At tt the thermal term sets the total, and the tail gives most of F. At slow_cold and fast_hot the loop's term sets it, because the regulated swing lies on either side of the frequency's maximum there (K_s of +4.7 and -7.7 MHz/V) while at tt it sits at the top. The comparison's noise is nearly white from 100 kHz to 1 MHz (142 and 128 nV/rtHz at tt). Most of it is the amplifier's channel noise, with its input pair at 2 uA a side and its NMOS load, and the ISET diode's and its copies' noise on the setting line, and the host's ISET source adds as much as the detector. Four attempts to lower it are in doc/failures.md, and none is kept.
+These are model figures at 100 kHz from the model bench of CI, daecba6, with schematic blocks and the extracted aac_detect. The stretch rows are missed at every corner, by 0.1 dB at tt and by 22 dB at fast_hot (signoff/pending). At tt the thermal term sets the total, and the tail gives most of F. At slow_cold and fast_hot the loop's term sets it, because the regulated swing lies on either side of the frequency's maximum there (K_s of +4.7 and -7.7 MHz/V) while at tt it sits at the top. The comparison's noise is nearly white from 100 kHz to 1 MHz (142 and 128 nV/rtHz at tt). Most of it is the amplifier's channel noise, with its input pair at 2 uA a side and its NMOS load, and the ISET diode's and its copies' noise on the setting line, and the host's ISET source adds as much as the detector. Four attempts to lower it are in doc/failures.md, and none is kept.
 
 The estimate leaves out the pair's own 1/f noise turned into phase noise by the tank's asymmetry, and the amplifier's noise near f0 at the tail gate. .noise at each instant is taken at f0, so the tail's noise, which the pair switches into the tank near 2 f0, sees the centre tap's impedance at f0: at 2 f0 its share of F at tt is 3.3 rather than 4.1. A plain rerun of the frozen deck of the tt model bench with 16 and 64 instants gave F within 2% of 32. `make injection` checks the loop's term once on the whole circuit with a tone at VREF (doc/injection.md). It confirms K_s at tt within 0.13 dB and finds the model's loop term 2.5 dB pessimistic.
 
-The start-up envelope does not agree. At tt the transistors reach 90% of the swing 60 ns after they start and the model 231 ns, and the model's growth rate is 132 per us against 89 per us measured between 5% and 30% (CI, 8fd01b5). The envelope stays small for tens of ns after the core switch closes, and in that time the amplifier slews the tail gate well above its regulation level, so the transistors skip the loop settling from the park swing that the model adds. The model's small-signal G_m also overstates the growth once the pair compresses.
+The start-up envelope does not agree. At tt the transistors reach 90% of the swing 61 ns after they start and the model 231 ns, and the model's growth rate is 132 per us against 87 per us measured between 5% and 30% (CI, daecba6). The envelope stays small for tens of ns after the core switch closes, and in that time the amplifier slews the tail gate well above its regulation level, so the transistors skip the loop settling from the park swing that the model adds. The model's small-signal G_m also overstates the growth once the pair compresses.
 
 The model_loop bench (`signoff sim signoff/aac_osc.toml model_loop`) runs model/loop.py, which gives the model's loop figures without the whole-circuit run. At tank Q of 10 and 20 it simulates the core's swing against the tail gate (benches/model_loop_core.spice), the detector at 0.7, 0.8 and 0.9 V (model_detect.spice) and the amplifier and filter in AC (model_amp.spice). From the AC points it takes the amplifier's gm, output resistance, compensation capacitor and zero (XRZ with XCC) from the output impedance, the mirror pole from the transconductance at 1 MHz, and the filter's two poles from the response of aac_lpf at 20 MHz. The loop gain is the amplifier, the envelope gain dS/dV_TAIL with the envelope pole 1/(2 pi 2 R_p C), the detector slope and the filter. Its crossover at Q = 10 and its phase margin at Q = 20 are the rows model_loop_crossover (0.6 to 2.0 MHz) and model_loop_phase_margin (at least 60 degrees). A run takes about 52 s of CPU at each corner.
 
@@ -203,7 +203,7 @@ The model_loop bench (`signoff sim signoff/aac_osc.toml model_loop`) runs model/
 | slow_cold | 1.428 | 72.1 | 1.945 | 3.97 | 6.24 | 13.7 |
 | fast_hot | 0.830 | 78.2 | 0.944 | 6.21 | 4.52 | 17.9 |
 
-These are model figures from the model_loop bench of CI, 8fd01b5, on the schematic blocks and the extracted aac_detect. The transistor loop bench of the same run gives 1.11 MHz at Q = 10 at tt and 76.8, 68.1 and 79.4 degrees at Q = 20 at tt, slow_cold and fast_hot, so the model's margin lies within 4 degrees of the transistors'. Its envelope pole is the rough part, because 2 R_p C leaves out the pair's own lag. The mirror pole is fitted at 1 MHz, near the crossovers. With the planted compensation fault the model's phase margin at Q = 20 falls to 45.9, 34.7 and 57.2 degrees at tt, slow_cold and fast_hot (the fault run of the same sign-off).
+These are model figures from the model_loop bench of CI, daecba6, on the schematic blocks and the extracted aac_detect. The transistor loop bench of the same run gives 1.11 MHz at Q = 10 at tt and 76.8, 68.1 and 79.4 degrees at Q = 20 at tt, slow_cold and fast_hot, so the model's margin lies within 4 degrees of the transistors'. Its envelope pole is the rough part, because 2 R_p C leaves out the pair's own lag. The mirror pole is fitted at 1 MHz, near the crossovers. With the planted compensation fault the model's phase margin at Q = 20 falls to 45.9, 34.7 and 57.2 degrees at tt, slow_cold and fast_hot (the fault run of the same sign-off).
 
 Block benches that no row uses are amp_range and cmp_hyst (aac_amp and aac_cmp over their input range), detect_dc (core and detector at zero swing), pd_pulse (power-down asserted while oscillating, then released), iset_open (`make iset-open`) and inject (`make injection`). Run them with `signoff sim`.
 
@@ -229,8 +229,8 @@ Each fault is a patch in tests/faults/ that `signoff run` applies to a copy, and
 | Patch | Slip | Caught by |
 |---|---|---|
 | layout_replica_source | a replica follower's sources on RECT in layout/aac_detect.tcl | lvs of aac_detect |
-| circuit_tail_boost | the tail-gate boost units of aac_bias 10 times too long | precharge_vtail (47.5 mV at fast_hot, 36.9 mV at tt and 17.7 mV at slow_cold in the fault run of CI, 8fd01b5, so only fast_hot catches it) |
-| circuit_model_compensation | the compensation capacitor of aac_amp 3.7 um long in place of 37 um | model_loop_phase_margin, the model's phase margin at Q = 20 (45.9 degrees at tt, 34.7 at slow_cold and 57.2 at fast_hot in the fault run of CI, 8fd01b5) |
+| circuit_tail_boost | the tail-gate boost units of aac_bias 10 times too long | precharge_vtail (47.5 mV at fast_hot, 36.9 mV at tt and 17.7 mV at slow_cold in the fault run of CI, daecba6, so only fast_hot catches it) |
+| circuit_model_compensation | the compensation capacitor of aac_amp 3.7 um long in place of 37 um | model_loop_phase_margin, the model's phase margin at Q = 20 (45.9 degrees at tt, 34.7 at slow_cold and 57.2 at fast_hot in the fault run of CI, daecba6) |
 | logic_count_short | the qualifier's count compared with 30 in place of 31 | logic_bench |
 
 ## Files

@@ -20,7 +20,7 @@ Every figure below holds over 1.62 to 1.98 V and -40 to 85 C with a tank Q of 10
 | Power-down current, VDD and ISET, fast_hot | | 0.011 | 1 | uA | schematic, routed gates of the logic |
 | Phase noise at 100 kHz (stretch, not met) | | -111.9 | -112 | dBc/Hz | model, estimate from .noise |
 
-The typical values are from tt (1.8 V, 27 C), except the power-down current, which is stated at fast_hot. The limits are the specification's, and the results are from `signoff run signoff/aac_osc.toml` in `.ci/run` on a clean clone of commit 8fd01b5 (CI, 8fd01b5), as are the other figures of this datasheet unless another run is named. The plots are drawn from the same run by doc/plots.py.
+The typical values are from tt (1.8 V, 27 C), except the power-down current, which is stated at fast_hot. The limits are the specification's, and the results are from `signoff run signoff/aac_osc.toml` in `.ci/run` on a clean clone of commit daecba6 (CI, daecba6), as are the other figures of this datasheet unless another run is named. The plots are drawn from the same run by doc/plots.py.
 
 ## Pins
 
@@ -91,11 +91,11 @@ model/aac_model.py predicts the regulated swing from block benches that the `mod
 | Detector slope | 0.275 | 0.277 | 0.272 |
 | Loop DC gain | 51.7 dB | 53.1 dB | 49.9 dB |
 
-Swing against tank Q from 4 to 30 and against ISET from -20% to +20% at each corner is in doc/model_sweeps.md (`make model-sweeps`, recorded before the release order, the tank check and the shorter resistor units of this revision, and not rerun since). There the model's swing is flat within 0.3% over Q, while the transistors move by 0.84% between Q = 6 and 20 in CI, 8fd01b5. So the loop's finite gain is not what sets the transistors' change, and the sweeps leave out the change of the core's common mode and ripple with the tail current. An ISET error of 10% moved the model's swing by about 8.5% in those sweeps.
+Swing against tank Q from 4 to 30 and against ISET from -20% to +20% at each corner is in doc/model_sweeps.md (`make model-sweeps`, recorded before the release order, the tank check and the shorter resistor units of this revision, and not rerun since). There the model's swing is flat within 0.3% over Q, while the transistors move by 0.84% between Q = 6 and 20 in CI, daecba6. So the loop's finite gain is not what sets the transistors' change, and the sweeps leave out the change of the core's common mode and ripple with the tail current. An ISET error of 10% moved the model's swing by about 8.5% in those sweeps.
 
 ![Swing against tank Q](swing_vs_q.png)
 
-The model's start-up envelope does not match the transistors and is not fitted. From the pair's small-signal G_m at the park current it grows at 132 per us at tt against 89 per us on transistors, and it reaches 90% of the final swing 171 ns later than the transistors, which skip the loop's settling from the park swing because the amplifier slews VTAIL past its final level at first.
+The model's start-up envelope does not match the transistors and is not fitted. From the pair's small-signal G_m at the park current it grows at 132 per us at tt against 87 per us on transistors, and it reaches 90% of the final swing 170 ns later than the transistors, which skip the loop's settling from the park swing because the amplifier slews VTAIL past its final level at first.
 
 ## Phase noise
 
@@ -109,7 +109,7 @@ The phase noise is an estimate from .noise, because ngspice's devices make no no
 | Noise factor F (tail's share) | 6.59 (4.15) | 6.43 (4.22) | 7.22 (4.16) |
 | Swing-to-frequency slope K_s | +0.28 MHz/V | +4.69 MHz/V | -7.66 MHz/V |
 
-These are model figures from the model bench of CI, 8fd01b5, with schematic blocks and the extracted aac_detect. The stretch goal of -112 dBc/Hz is missed at every corner. At tt the regulated swing sits at the top of frequency against swing, so the loop's part is small and the tail's noise sets the total. At the other corners the swing lies on either slope of that curve, and the loop's part is 17 to 22 dB above the thermal part. A whole-circuit run with a tone at VREF confirms K_s at tt and puts the model's loop part 2.5 dB above the transistors' (doc/injection.md).
+These are model figures from the model bench of CI, daecba6, with schematic blocks and the extracted aac_detect. The stretch goal of -112 dBc/Hz is missed at every corner. At tt the regulated swing sits at the top of frequency against swing, so the loop's part is small and the tail's noise sets the total. At the other corners the swing lies on either slope of that curve, and the loop's part is 17 to 22 dB above the thermal part. A whole-circuit run with a tone at VREF confirms K_s at tt and puts the model's loop part 2.5 dB above the transistors' (doc/injection.md).
 
 ![Phase noise estimate](phase_noise.png)
 
@@ -127,13 +127,13 @@ A later revision serves tanks from 200 to 550 MHz with four reference tanks and 
 | Bank Q at 550 MHz, every bit on | at least 50 | 76.2 | 67.3 | 72.2 |
 | Bank at code 0 and code 31 |  | 0.162 and 3.19 pF | 0.174 and 3.63 pF | 0.149 and 2.79 pF |
 
-These are from the band bench of CI, 8fd01b5. The rest of the macro is counted as 0.128 pF across the pins, an estimate from the frequency at tt.
+These are from the band bench of CI, daecba6. The rest of the macro is counted as 0.128 pF across the pins, an estimate from the frequency at tt.
 
 ## The aac_detect layout
 
 ![aac_detect layout](aac_detect_layout.png)
 
-The rectifier and its replica are drawn in common centroid, with the load and setting-string resistors in one interleaved array (README, Layout of aac_detect). The extracted block holds its zero-swing offset within -2.86 to 0.23 mV and its setting level at 0.186 V over the three corners (`signoff run signoff/aac_detect.toml` in CI, 8fd01b5), in 3883 um2.
+The rectifier and its replica are drawn in common centroid, with the load and setting-string resistors in one interleaved array (README, Layout of aac_detect). The extracted block holds its zero-swing offset within -2.86 to 0.23 mV and its setting level at 0.186 V over the three corners (`signoff run signoff/aac_detect.toml` in CI, daecba6), in 3883 um2.
 
 ## Limits of this data
 
