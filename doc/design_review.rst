@@ -126,6 +126,11 @@ Findings after the first cut
      - high
      - A res_high_po of about 715 ohm in each cross-coupled gate path sets a pole near 1 GHz with the gate capacitance, so the pair's differential conductance is positive from 2.5 to 6 GHz.
      - The project's rows swing_package, tank_swing_package and freq_package at every corner with three packages (2 nH and 0.5 pF, 2 nH and 1 pF, 1 nH and 1 pF), startup bench.
+   * - 46
+     - Whole-macro runs saving every MOSFET showed devices of aac_bias, aac_amp and aac_tank beyond 1.98 V at release and through power-down.
+     - high
+     - None yet; the documents name them as failing.
+     - Not covered; device_rating_stress in signoff/pending.
 
 Review of the changes to the plan
 ---------------------------------

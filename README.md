@@ -31,7 +31,7 @@ When PD falls, aac_bias first runs a release precharge. Boost units, which are c
 
 The follower headers of aac_detect open only once a sense on CT has seen the tail pull the tank down from VDD, which sets the OPEN latch (cleared by PD). Opened earlier, the followers would turn on with the tank still at VDD and their charge would lift T1, T2 and CT above the supply. COMP passes to the qualifier only while OPEN is set and aac_tank reports a tank. aac_tank filters T1, T2 and CT through equal 500 kohm and 50 fF sections and compares each end with the centre tap. With the tank attached the inductor holds all three at one DC level. With no tank, CT open or one end open, the tail pulls CT down while an end stays near VDD, a sense conducts, and a latch cleared only by PD holds COMP low, so READY never rises. The check loads the tank with 1 Mohm, 0.39% of R_p at Q = 20.
 
-At power-down the core switch opens over about 30 ns and the follower headers close over about 140 ns, so that the tank rings down while the tail still holds its common mode, and no device sees more than the supply as the macro stops.
+At power-down the core switch opens over about 30 ns and the follower headers close over about 140 ns, so that the tank rings down while the tail still holds its common mode. The boost mirrors of aac_bias turn off with their drains already isolated by the open boost switches, and their channel charge lifts those drains above VDD, so the boost switches XBSPS, XBKPS and XBVPS see more than the 1.98 V rating through the whole of a power-down from regulation (datasheet, Power-down and start-up).
 
 ## Pins
 
@@ -54,7 +54,7 @@ The tank's floating capacitor must be chosen so that it, the board capacitance a
 
 The datasheet, doc/datasheet.md, is the user guide. doc/datasheet_table.md lists every row of both configurations with its limit, worst result, corner and source, written by doc/datasheet_table.py from the figures of one whole sign-off. That sign-off is `.ci/run` on a clean clone of commit daecba6 with an empty HOME (CI, daecba6 below), which took 1021 s on 8 cores and gave SIGNOFF PASS for aac_detect and SIGNOFF PASS for aac_osc. The whole-circuit benches simulate the extracted aac_detect and the schematics of the other blocks with estimated wire loads. The pd bench simulates the routed gate netlist of the logic (build/ready_qual.cdl, written by `make flow`) with CLK running, and the other whole-circuit benches its d_cosim view.
 
-What is not met stands in signoff/pending, which `.ci/run` prints: the stretch phase-noise rows (missed by 0.1 dB at tt and by 22 dB at fast_hot), the detector's offset at one crossing outside the sign-off corners (doc/crossings.md), a gate-to-drain stress of the follower headers at release that no row judges yet (doc/failures.md), and the parts of the band select that are not built yet.
+What is not met stands in signoff/pending, which `.ci/run` prints: the stretch phase-noise rows (missed by 0.1 dB at tt and by 22 dB at fast_hot), the detector's offset at one crossing outside the sign-off corners (doc/crossings.md), devices beyond the 1.98 V rating that no row judges yet and that fail it (the follower headers at each release, the tail sources of aac_amp, drivers of aac_bias and XLMP2 of aac_tank at release or after a short PD pulse, and the boost switches of aac_bias through a power-down from regulation; datasheet, Power-down and start-up), and the parts of the band select that are not built yet.
 
 | Figure | Limit | Worst result | Where | Source | Run |
 |---|---|---|---|---|---|
@@ -65,7 +65,7 @@ What is not met stands in signoff/pending, which `.ci/run` prints: the stretch p
 | READY after release | at most 2 us | 1.12 us | slow_cold | schematic, extracted aac_detect | CI, daecba6 |
 | READY in the other host cases (own row) | at most 2 us | 1.28 us | slow_cold, ISET restarted | schematic, extracted aac_detect | CI, daecba6 |
 | READY with no tank, CT open or T1 open (own row) | never | never | every corner | schematic, extracted aac_detect | CI, daecba6 |
-| Largest device voltage over the supply (own rows) | at most 20 mV | 15.4 mV | slow_cold, Q = 6 | schematic, extracted aac_detect | CI, daecba6 |
+| Core switch, tail, pair and followers, voltage over the supply (own rows) | at most 20 mV | 15.4 mV | slow_cold, Q = 6 | schematic, extracted aac_detect | CI, daecba6 |
 | Pins above VDD (own rows) | at most 300 mV | 6.9 mV | fast_hot, Q = 20, PD pulse | schematic, extracted aac_detect | CI, daecba6 |
 | Overshoot after a 10% ISET step | at most 20% | 0.44% | fast_hot | schematic, extracted aac_detect | CI, daecba6 |
 | Phase margin, Q = 20 (own row) | at least 60 degrees | 68.1 degrees | slow_cold | schematic | CI, daecba6 |

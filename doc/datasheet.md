@@ -67,13 +67,15 @@ The host may leave ISET flowing in power-down, or stop it and restart it after P
 
 Hold PD high while VDD ramps up, because the precharge latch inside the macro is cleared only by PD. In power-down every branch from VDD is off and the ISET pin is blocked, so the macro draws 0.011 uA at fast_hot with the ISET source flowing and CLK running, the logic's routed gates included.
 
-When PD falls, the macro first precharges its mirror lines and tail gate from the ISET current, which takes 106 to 128 ns after a long power-down, and holds CT at VDD meanwhile. Only then does it close the core's switch. The tail starts near half its Q = 10 current, the tank starts from the common-mode step, and the loop settles the swing within about 0.5 us. The follower headers of the detector open once the tail has pulled CT down from VDD, so no device of the macro sees more than the supply by over 16 mV at any corner, at release, in regulation or at power-down. The comparator's flag COMP is held low until the detector runs and while the tank check reports no tank, so it never rises before the swing exists. The ready qualifier synchronises COMP in two flip-flops and raises READY once COMP has been high for 32 further cycles of CLK, so READY follows COMP by 34 cycles (0.68 us at 50 MHz). A low COMP for one synchronised cycle, or PD, clears READY. In regulation READY never fell in any corner, host case or mismatch sample.
+When PD falls, the macro first precharges its mirror lines and tail gate from the ISET current, which takes 106 to 128 ns after a long power-down, and holds CT at VDD meanwhile. Only then does it close the core's switch. The tail starts near half its Q = 10 current, the tank starts from the common-mode step, and the loop settles the swing within about 0.5 us. The follower headers of the detector open once the tail has pulled CT down from VDD, so that the followers' charge cannot lift the tank above the supply. The comparator's flag COMP is held low until the detector runs and while the tank check reports no tank, so it never rises before the swing exists. The ready qualifier synchronises COMP in two flip-flops and raises READY once COMP has been high for 32 further cycles of CLK, so READY follows COMP by 34 cycles (0.68 us at 50 MHz). A low COMP for one synchronised cycle, or PD, clears READY. In regulation READY never fell in any corner, host case or mismatch sample.
 
 | Event | Time at tt | Bench |
 |---|---|---|
 | PD falls to the end of the precharge, after 1 ms of power-down | 115 ns | precharge, schematic |
 | PD falls to COMP high | 0.35 us | startup, schematic with extracted aac_detect |
 | PD falls to READY high | 1.02 us | startup, schematic with extracted aac_detect |
+
+Some devices exceed the 1.98 V rating of the 1.8 V devices, and so fail it, in plain ngspice runs of the whole macro that saved their terminals (no bench of the project saves them yet): the follower headers at each release, the tail sources XMT1 and XMT2 of aac_amp and the drivers XSBP, XHLP and XCON of aac_bias at release at high supply, XLMP2 of aac_tank after a short PD pulse, and the boost switches XBSPS, XBKPS and XBVPS of aac_bias through the whole of a power-down from regulation: the boost mirrors turn off with their drains already isolated by the open boost switches, and their channel charge lifts those drains above VDD, where only the drain junctions hold them. No row judges these devices yet: the project's device-voltage rows cover only the core switch, the tail, the pair and the followers.
 
 ## A missing tank
 
@@ -138,6 +140,7 @@ The rectifier and its replica are drawn in common centroid, with the load and se
 ## Limits of this data
 
 - Phase noise is an estimate from .noise. It misses the stretch goal of -112 dBc/Hz at every corner, by 22 dB at fast_hot, and it leaves out the pair's own 1/f noise.
+- Some devices exceed the 1.98 V rating at release and through a power-down from regulation, and fail it; no row judges them yet (Power-down and start-up above, and signoff/pending). The device-voltage rows of the row table cover only the core switch, the tail, the pair and the followers.
 - The model's start-up envelope is not fitted and runs slower than the transistors'.
 - The figures are from schematics with estimated wire loads, except for aac_detect, which is extracted. The other analog blocks, aac_tank among them, are not drawn.
 - At ss with low resistors and capacitors (1.62 V, -40 C), a crossing outside the three sign-off corners, the schematic detector's zero-swing offset was -3.13 mV, beyond the drawn detector's own limit of 3 mV (doc/crossings.md, run at d570f57, before the follower header driver of 19a0744 changed). The swing rows at slow_cold are met.
