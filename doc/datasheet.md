@@ -140,7 +140,7 @@ The rectifier and its replica are drawn in common centroid, with the load and se
 ## Limits of this data
 
 - Phase noise is an estimate from .noise. It misses the stretch goal of -112 dBc/Hz at every corner, by 22 dB at fast_hot, and it leaves out the pair's own 1/f noise.
-- Some devices exceed the 1.98 V rating at release and through a power-down from regulation, and fail it; no row judges them yet (Power-down and start-up above, and signoff/pending). The device-voltage rows of the row table cover only the core switch, the tail, the pair and the followers.
+- Some devices exceed the 1.98 V rating at release and through a power-down from regulation, and fail it; no row judges them yet (Power-down and start-up above, and signoff/pending).
 - The model's start-up envelope is not fitted and runs slower than the transistors'.
 - The figures are from schematics with estimated wire loads, except for aac_detect, which is extracted. The other analog blocks, aac_tank among them, are not drawn.
 - At ss with low resistors and capacitors (1.62 V, -40 C), a crossing outside the three sign-off corners, the schematic detector's zero-swing offset was -3.13 mV, beyond the drawn detector's own limit of 3 mV (doc/crossings.md, run at d570f57, before the follower header driver of 19a0744 changed). The swing rows at slow_cold are met.
